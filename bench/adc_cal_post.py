@@ -1,0 +1,54 @@
+import os
+import sys
+
+import measure
+
+INPUTS_LSB = [12.25, 127.75, 243.75, 128.25]
+CONVERSION = 10e-6
+DATA = [f"data{bit}" for bit in range(7, -1, -1)]
+TRIM = [f"trim{bit}" for bit in range(5, -1, -1)]
+NAMES = ["clk", "rst_n", "cal_done", "valid"] + DATA + TRIM + ["i_vdd", "i_vref"]
+
+
+def analyse(path, supply):
+    """Figures of a full-circuit run from its wrdata file; raises ValueError on a run that did not convert."""
+    record = measure.read_wrdata(path, NAMES)
+    time = record["time"]
+
+    release = measure.rising_edges(time, record["rst_n"], supply / 2)
+    done = measure.rising_edges(time, record["cal_done"], supply / 2)
+    if release.size != 1 or done.size != 1:
+        raise ValueError(f"expected one reset release and one cal_done edge, got {release.size} and {done.size}")
+    figures = {
+        "cal_cycles": measure.cycles_between(time, record["clk"], release[0], done[0], supply),
+        "trim_code": measure.word(time, [record[name] for name in TRIM], done[0] + 50e-9, supply),
+    }
+
+    codes = measure.codes_at_valid(time, [record[name] for name in DATA], record["valid"], supply, after=done[0])
+    if len(codes) != len(INPUTS_LSB):
+        raise ValueError(f"expected {len(INPUTS_LSB)} conversions after calibration, got {len(codes)}")
+    for number, code in enumerate(codes, 1):
+        figures[f"code_{number}"] = code
+    figures["code_error_lsb"] = measure.code_error_lsb(INPUTS_LSB, codes)
+
+    stop = done[0] + len(INPUTS_LSB) * CONVERSION
+    vdd_current = -measure.mean_value(time, record["i_vdd"], done[0], stop)
+    vref_current = -measure.mean_value(time, record["i_vref"], done[0], stop)
+    figures["vdd_current_ua"] = vdd_current * 1e6
+    figures["vref_current_ua"] = vref_current * 1e6
+    figures["supply_current_ua"] = (vdd_current + vref_current) * 1e6
+    return figures
+
+
+def main():
+    path = os.path.join(os.environ["SIGNOFF_DIR"], "adc_cal.txt")
+    try:
+        figures = analyse(path, float(os.environ["SIGNOFF_VDD"]))
+    except (OSError, ValueError) as error:
+        sys.exit(str(error))
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,50 @@
+Comparator dac-input capacitance as dac sweeps from 0 to vref, hold at vref/2, latch in reset
+
+.param level=0
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+
+* INPUTS
+* Hold sits on its sampling capacitor. The capacitance on dac is taken from the current through
+* the 1 kOhm source resistor at 1 MHz, far below the follower and preamplifier poles.
+vhold_source hold_source 0 {vref/2}
+rhold hold_source hold 1k
+xcs hold 0 cap_cmim w=25.8u l=25.8u
+vdac_source dac_source 0 {level} ac 1
+rdac dac_source dac 1k
+
+* LATCH IN RESET
+vlatch latch_in 0 0
+xlatch_buf latch latch_in vdd 0 sg13g2_buf_2
+
+* DEVICE UNDER TEST AND LOAD
+xcomparator hold dac latch out vdd 0 comparator
+xload out_buffered out vdd 0 sg13g2_buf_1
+
+.control
+save dac dac_source
+
+let points = 46
+let capacitance = vector(46)
+let index = 0
+while index < points
+  let level = index*0.45/(points - 1)
+  alterparam level = $&level
+  reset
+  ac lin 1 1meg 1meg
+  let admittance = (v(dac_source) - v(dac))/(1k*v(dac))
+  let capacitance[index] = imag(admittance)/(2*pi*1meg)
+  let index = index + 1
+end
+
+* FIGURES
+let cap_ff = capacitance*1e15
+print cap_ff
+let change_ff = vecmax(cap_ff) - vecmin(cap_ff)
+let mean_ff = mean(cap_ff)
+echo "dac_cap_ff = $&mean_ff"
+echo "dac_cap_change_ff = $&change_ff"
+.endc
+
+.end

@@ -1,0 +1,35 @@
+import os
+import sys
+from pathlib import Path
+
+import trim_search
+
+
+def main():
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/ratio_mismatch"))
+
+    # SEARCH AND RATIOS IN ONE SESSION
+    with trim_search.TrimBench(header, netlist, folder) as bench:
+        result = bench.search()
+        sides = [code for code in (result.code - 1, result.code + 1) if 0 <= code <= trim_search.TOP_CODE]
+        ratios = dict(zip([trim_search.MID_CODE, result.code, *sides], bench.ratios([trim_search.MID_CODE, result.code, *sides])))
+
+    with open(folder / "search.txt", "w") as summary:
+        summary.write(f"first search {result.first}, second search {result.second}, trim code {result.code}\n")
+
+    # FIGURES
+    print(f"ratio_error_untrimmed_pct = {abs(ratios[trim_search.MID_CODE]):.6g}")
+    print(f"ratio_error_trimmed_pct = {abs(ratios[result.code]):.6g}")
+    print(f"trim_code = {result.code}")
+    if result.code - 1 in ratios:
+        print(f"ratio_below_pct = {ratios[result.code - 1]:.6g}")
+    if result.code + 1 in ratios:
+        print(f"ratio_above_pct = {ratios[result.code + 1]:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (trim_search.SearchError, ValueError, KeyError, OSError) as error:
+        sys.exit(f"ratio_mismatch: {error}")

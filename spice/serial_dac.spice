@@ -1,0 +1,69 @@
+.subckt serial_dac vref c1 dac hold c1_ref c1_gnd c2_ref c2_gnd share copy vdd vss
+
+* CAPACITORS
+xc1 c1 vss cap_cmim w=38.5u l=38.5u                                                                                 ; C2 and its extra load on dac, less 32 trim units and the trim array's load
+xc2 dac vss cap_cmim w=39u l=39u                                                                                ; 2.29 pF, 2.52 pF at wcs
+
+* C1 PRECHARGE
+xmi_c1_ref c1_ref_n c1_ref vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xpi_c1_ref c1_ref_n c1_ref vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xm_c1_ref vref c1_ref c1 vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u               ; 2.3 kOhm at vref, slow corner
+xp_c1_ref vref c1_ref_n c1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u               ; off below 0.45 V at slow, balances feedthrough
+xmd_c1_ref_c1 c1 c1_ref_n c1 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u             ; half-size dummy
+xpd_c1_ref_c1 c1 c1_ref c1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u               ; half-size dummy
+
+* 
+xmi_c1_gnd c1_gnd_n c1_gnd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xpi_c1_gnd c1_gnd_n c1_gnd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xm_c1_gnd vss c1_gnd c1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u                  ; 1 kOhm near 0 V, slow corner
+xp_c1_gnd vss c1_gnd_n c1 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u            ; balances feedthrough
+xmd_c1_gnd_c1 c1 c1_gnd_n c1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u         ; half-size dummy
+xpd_c1_gnd_c1 c1 c1_gnd c1 vdd sg13_lv_pmos w=0.25u l=0.13u ng=1 as=0.0725p ad=0.0725p ps=1.08u pd=1.08u        ; half-size dummy
+
+* C2 PRECHARGE AND RESET
+xmi_c2_ref c2_ref_n c2_ref vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xpi_c2_ref c2_ref_n c2_ref vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xm_c2_ref vref c2_ref dac vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u              ; same as c1_ref for a balanced ratio
+xp_c2_ref vref c2_ref_n dac vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u              ; balances feedthrough
+xmd_c2_ref_dac dac c2_ref_n dac vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u          ; half-size dummy
+xpd_c2_ref_dac dac c2_ref dac vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u            ; half-size dummy
+
+* 
+xmi_c2_gnd c2_gnd_n c2_gnd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xpi_c2_gnd c2_gnd_n c2_gnd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xm_c2_gnd vss c2_gnd dac vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u                 ; same as c1_gnd for a balanced ratio
+xp_c2_gnd vss c2_gnd_n dac vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u           ; balances feedthrough
+xmd_c2_gnd_dac dac c2_gnd_n dac vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u      ; half-size dummy
+xpd_c2_gnd_dac dac c2_gnd dac vdd sg13_lv_pmos w=0.25u l=0.13u ng=1 as=0.0725p ad=0.0725p ps=1.08u pd=1.08u     ; half-size dummy
+
+* SHARE
+xmi_share share_n share vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xpi_share share_n share vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xm_share c1 share dac vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u                    ; 4.7 kOhm at vref, slow corner
+xp_share c1 share_n dac vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u                  ; balances feedthrough
+xmd_share_c1 c1 share_n c1 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u               ; half-size dummy
+xpd_share_c1 c1 share c1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u                 ; half-size dummy
+xmd_share_dac dac share_n dac vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u            ; half-size dummy
+xpd_share_dac dac share dac vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u              ; half-size dummy
+
+* COPY TO HOLD
+xmi_copy copy_n copy vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xpi_copy copy_n copy vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xm_copy dac copy hold vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u                    ; 1 kOhm at vref/2, slow corner
+xp_copy dac copy_n hold vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u                  ; balances feedthrough
+xmd_copy_dac dac copy_n dac vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u              ; half-size dummy
+xpd_copy_dac dac copy dac vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u            ; half-size dummy
+xmd_copy_hold hold copy_n hold vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u           ; half-size dummy
+xpd_copy_hold hold copy hold vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u         ; half-size dummy
+
+* WIRE LOADS
+xcw1 c1 vss cparasitic c=5f
+xcw2 dac vss cparasitic c=5f
+xcw3 c1_ref_n vss cparasitic c=1f
+xcw4 c1_gnd_n vss cparasitic c=1f
+xcw5 c2_ref_n vss cparasitic c=1f
+xcw6 c2_gnd_n vss cparasitic c=1f
+xcw7 share_n vss cparasitic c=1f
+xcw8 copy_n vss cparasitic c=1f
+
+.ends serial_dac
