@@ -12,7 +12,7 @@ xp_c1_ref vref c1_ref_n c1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p 
 xmd_c1_ref_c1 c1 c1_ref_n c1 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u             ; half-size dummy
 xpd_c1_ref_c1 c1 c1_ref c1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u               ; half-size dummy
 
-* 
+* C1 DISCHARGE
 xmi_c1_gnd c1_gnd_n c1_gnd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xpi_c1_gnd c1_gnd_n c1_gnd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xm_c1_gnd vss c1_gnd c1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u                  ; 1 kOhm near 0 V, slow corner
@@ -20,7 +20,7 @@ xp_c1_gnd vss c1_gnd_n c1 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.14
 xmd_c1_gnd_c1 c1 c1_gnd_n c1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u         ; half-size dummy
 xpd_c1_gnd_c1 c1 c1_gnd c1 vdd sg13_lv_pmos w=0.25u l=0.13u ng=1 as=0.0725p ad=0.0725p ps=1.08u pd=1.08u        ; half-size dummy
 
-* C2 PRECHARGE AND RESET
+* C2 PRECHARGE
 xmi_c2_ref c2_ref_n c2_ref vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xpi_c2_ref c2_ref_n c2_ref vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xm_c2_ref vref c2_ref dac vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u              ; same as c1_ref for a balanced ratio
@@ -28,7 +28,7 @@ xp_c2_ref vref c2_ref_n dac vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p
 xmd_c2_ref_dac dac c2_ref_n dac vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u          ; half-size dummy
 xpd_c2_ref_dac dac c2_ref dac vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u            ; half-size dummy
 
-* 
+* C2 RESET TO VSS
 xmi_c2_gnd c2_gnd_n c2_gnd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xpi_c2_gnd c2_gnd_n c2_gnd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xm_c2_gnd vss c2_gnd dac vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u                 ; same as c1_gnd for a balanced ratio
@@ -47,14 +47,11 @@ xmd_share_dac dac share_n dac vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.5
 xpd_share_dac dac share dac vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u              ; half-size dummy
 
 * COPY TO HOLD
-xmi_copy copy_n copy vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xpi_copy copy_n copy vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xm_copy dac copy hold vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u                    ; 1 kOhm at vref/2, slow corner
-xp_copy dac copy_n hold vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u                  ; balances feedthrough
-xmd_copy_dac dac copy_n dac vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u              ; half-size dummy
-xpd_copy_dac dac copy dac vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u            ; half-size dummy
-xmd_copy_hold hold copy_n hold vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u           ; half-size dummy
-xpd_copy_hold hold copy hold vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u         ; half-size dummy
+* Two minimum NMOS in series, because an off low-voltage NMOS with its gate on vss leaks far more than
+* the 40 pA that hold can take at fast_1p32V_85C. Copy only runs near vref/2, where no PMOS would
+* conduct, and its injection cancels in the mean of the two searches, so it has no PMOS and no dummies.
+xm_copy_dac dac copy copy_mid vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u   ; 15 kOhm in all, 15 ns with Cs
+xm_copy_hold copy_mid copy hold vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 
 * WIRE LOADS
 xcw1 c1 vss cparasitic c=5f
@@ -64,6 +61,6 @@ xcw4 c1_gnd_n vss cparasitic c=1f
 xcw5 c2_ref_n vss cparasitic c=1f
 xcw6 c2_gnd_n vss cparasitic c=1f
 xcw7 share_n vss cparasitic c=1f
-xcw8 copy_n vss cparasitic c=1f
+xcw8 copy_mid vss cparasitic c=0.3f
 
 .ends serial_dac

@@ -1,12 +1,14 @@
 .subckt trim_array c1 trim0 trim1 trim2 trim3 trim4 trim5 vdd vss
 
 * GROUP 0, 1 UNIT
+* A group that is not counted leaves its bottom-plate junctions and wire on c1, about 1.1 fF plus the
+* wire. One plate of each group is enlarged by that amount, so that the steps stay binary.
 xmi0 trim0_n trim0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 xpi0 trim0_n trim0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xmg0 bottom0 trim0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u           ; counted
-xmc0 bottom0 trim0_n c1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u          ; not counted
+xmg0 bottom0 trim0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  ; counted
+xmc0 bottom0 trim0_n c1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  ; not counted
 xpc0 bottom0 trim0 c1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-xc0_0 c1 bottom0 cap_cmim w=1.14u l=1.14u
+xc0_0 c1 bottom0 cap_cmim w=1.460u l=1.460u  ; unit plus the bottom-plate parasitic that joins c1 when not counted
 
 * GROUP 1, 2 UNITS
 xmi1 trim1_n trim1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
@@ -14,8 +16,8 @@ xpi1 trim1_n trim1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p 
 xmg1 bottom1 trim1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 xmc1 bottom1 trim1_n c1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 xpc1 bottom1 trim1 c1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-xc1_0 c1 bottom1 cap_cmim w=1.14u l=1.14u
-xc1_1 c1 bottom1 cap_cmim w=1.14u l=1.14u
+xc1_0 c1 bottom1 cap_cmim w=1.480u l=1.480u
+xc1_1 c1 bottom1 cap_cmim w=1.14u l=1.14u  ; minimum cap_cmim, 2.13 fF, 0.09% of C1
 
 * GROUP 2, 4 UNITS
 xmi2 trim2_n trim2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
@@ -23,7 +25,7 @@ xpi2 trim2_n trim2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p 
 xmg2 bottom2 trim2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 xmc2 bottom2 trim2_n c1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 xpc2 bottom2 trim2 c1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-xc2_0 c1 bottom2 cap_cmim w=1.14u l=1.14u
+xc2_0 c1 bottom2 cap_cmim w=1.520u l=1.520u
 xc2_1 c1 bottom2 cap_cmim w=1.14u l=1.14u
 xc2_2 c1 bottom2 cap_cmim w=1.14u l=1.14u
 xc2_3 c1 bottom2 cap_cmim w=1.14u l=1.14u
@@ -34,7 +36,7 @@ xpi3 trim3_n trim3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p 
 xmg3 bottom3 trim3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 xmc3 bottom3 trim3_n c1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 xpc3 bottom3 trim3 c1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-xc3_0 c1 bottom3 cap_cmim w=1.14u l=1.14u
+xc3_0 c1 bottom3 cap_cmim w=1.625u l=1.625u
 xc3_1 c1 bottom3 cap_cmim w=1.14u l=1.14u
 xc3_2 c1 bottom3 cap_cmim w=1.14u l=1.14u
 xc3_3 c1 bottom3 cap_cmim w=1.14u l=1.14u
@@ -49,7 +51,7 @@ xpi4 trim4_n trim4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p 
 xmg4 bottom4 trim4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 xmc4 bottom4 trim4_n c1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 xpc4 bottom4 trim4 c1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-xc4_0 c1 bottom4 cap_cmim w=1.14u l=1.14u
+xc4_0 c1 bottom4 cap_cmim w=1.815u l=1.815u
 xc4_1 c1 bottom4 cap_cmim w=1.14u l=1.14u
 xc4_2 c1 bottom4 cap_cmim w=1.14u l=1.14u
 xc4_3 c1 bottom4 cap_cmim w=1.14u l=1.14u
@@ -72,7 +74,7 @@ xpi5 trim5_n trim5 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p 
 xmg5 bottom5 trim5 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 xmc5 bottom5 trim5_n c1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 xpc5 bottom5 trim5 c1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-xc5_0 c1 bottom5 cap_cmim w=1.14u l=1.14u
+xc5_0 c1 bottom5 cap_cmim w=2.14u l=2.14u  ; unit plus the larger wire of 32 plates
 xc5_1 c1 bottom5 cap_cmim w=1.14u l=1.14u
 xc5_2 c1 bottom5 cap_cmim w=1.14u l=1.14u
 xc5_3 c1 bottom5 cap_cmim w=1.14u l=1.14u
