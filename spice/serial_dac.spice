@@ -47,11 +47,13 @@ xmd_share_dac dac share_n dac vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.5
 xpd_share_dac dac share dac vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u              ; half-size dummy
 
 * COPY TO HOLD
-* Two minimum NMOS in series, because an off low-voltage NMOS with its gate on vss leaks far more than
-* the 40 pA that hold can take at fast_1p32V_85C. Copy only runs near vref/2, where no PMOS would
-* conduct, and its injection cancels in the mean of the two searches, so it has no PMOS and no dummies.
-xm_copy_dac dac copy copy_mid vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u   ; 15 kOhm in all, 15 ns with Cs
-xm_copy_hold copy_mid copy hold vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+* Three minimum NMOS in series, because an off low-voltage NMOS with its gate on vss leaks far more
+* than the 40 pA that hold can take at fast_1p32V_85C, and the stack cuts that leakage. Copy only runs
+* near vref/2, where no PMOS would conduct, and its injection cancels in the mean of the two searches,
+* so it has no PMOS and no dummies.
+xm_copy_dac dac copy copy_dac_side vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u   ; 22 kOhm in all, 18 ns with Cs
+xm_copy_mid copy_dac_side copy copy_hold_side vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+xm_copy_hold copy_hold_side copy hold vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 
 * WIRE LOADS
 xcw1 c1 vss cparasitic c=5f
@@ -61,6 +63,7 @@ xcw4 c1_gnd_n vss cparasitic c=1f
 xcw5 c2_ref_n vss cparasitic c=1f
 xcw6 c2_gnd_n vss cparasitic c=1f
 xcw7 share_n vss cparasitic c=1f
-xcw8 copy_mid vss cparasitic c=0.3f
+xcw8 copy_dac_side vss cparasitic c=0.3f
+xcw9 copy_hold_side vss cparasitic c=0.3f
 
 .ends serial_dac
