@@ -1,17 +1,18 @@
 Comparator dac-input capacitance as dac sweeps from 0 to vref, hold at vref/2, latch in reset
 
-.param level=0
+.param fraction=0
 
 * SUPPLIES
 vdd vdd 0 {vdd}
 
 * INPUTS
 * Hold sits on its sampling capacitor. The capacitance on dac is taken from the current through
-* the 1 kOhm source resistor at 1 MHz, far below the follower and preamplifier poles.
+* the 1 kOhm source resistor at 1 MHz, a decade below the preamplifier pole, so all charge that
+* settles within a share is counted.
 vhold_source hold_source 0 {vref/2}
 rhold hold_source hold 1k
 xcs hold 0 cap_cmim w=25.8u l=25.8u
-vdac_source dac_source 0 {level} ac 1
+vdac_source dac_source 0 {fraction*vref} ac 1
 rdac dac_source dac 1k
 
 * LATCH IN RESET
@@ -29,8 +30,8 @@ let points = 46
 let capacitance = vector(46)
 let index = 0
 while index < points
-  let level = index*0.45/(points - 1)
-  alterparam level = $&level
+  let fraction = index/(points - 1)
+  alterparam fraction = $&fraction
   reset
   ac lin 1 1meg 1meg
   let admittance = (v(dac_source) - v(dac))/(1k*v(dac))

@@ -48,8 +48,8 @@ xcs hold 0 cap_cmim w=25.8u l=25.8u
 
 * DAC
 * C2 is fed through 2.6 kOhm, which settles like a share (6 ns). After the settled steps the dac
-* jumps to the far end of the range and back to 0.3 mV from hold one cycle before the latch,
-* as the last share of a trial does.
+* moves vref/2 away from hold, then comes back to 0.3 mV from hold one cycle before the latch.
+* A share moves dac by at most vref/2, so these are the largest steps a trial can end with.
 vdac_source dac_source 0 pwl(0 {common-sign0*delta/2}
 + {step+20n} {common-sign0*delta/2} {step+21n} {common-sign1*delta/2}
 + {2*step+20n} {common-sign1*delta/2} {2*step+21n} {common-sign2*delta/2}
@@ -57,10 +57,10 @@ vdac_source dac_source 0 pwl(0 {common-sign0*delta/2}
 + {4*step+20n} {common-sign3*delta/2} {4*step+21n} {common-sign4*delta/2}
 + {5*step+20n} {common-sign4*delta/2} {5*step+21n} {common-sign5*delta/2}
 + {6*step+20n} {common-sign5*delta/2} {6*step+21n} {common-sign6*delta/2}
-+ {jumps+20n} {common-sign6*delta/2} {jumps+21n} {vref}
-+ {jumps+8*cycle+20n} {vref} {jumps+8*cycle+21n} {common+sign6*delta/2-delta}
-+ {jumps+12*cycle+20n} {common+sign6*delta/2-delta} {jumps+12*cycle+21n} 0
-+ {jumps+16*cycle+20n} 0 {jumps+16*cycle+21n} {common+sign6*delta/2+delta})
++ {jumps+20n} {common-sign6*delta/2} {jumps+21n} {min(vref, common+vref/2)}
++ {jumps+8*cycle+20n} {min(vref, common+vref/2)} {jumps+8*cycle+21n} {common+sign6*delta/2-delta}
++ {jumps+12*cycle+20n} {common+sign6*delta/2-delta} {jumps+12*cycle+21n} {max(0, common-vref/2)}
++ {jumps+16*cycle+20n} {max(0, common-vref/2)} {jumps+16*cycle+21n} {common+sign6*delta/2+delta})
 rdac dac_source dac 2.6k
 xc2 dac 0 cap_cmim w=39u l=39u
 

@@ -1,31 +1,37 @@
 .subckt comparator hold dac latch out vdd vss
 
 * BIAS
-xrnb vdd nbias vss rhigh w=0.5u l=270u                                                                               ; about 1 uA at typical
+* The reference resistor is the same rppd as the preamplifier loads, so the load drop tracks the
+* resistor corners and the pair keeps its drain headroom when fully steered.
+xrb vdd nbias vss rppd w=0.5u l=876u                                                                                    ; 450 kOhm, 2 uA
 xmnbias nbias nbias vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xmpbias pbias pbias vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xrpb pbias vss vss rhigh w=0.5u l=250u                                                                               ; about 1 uA at typical
+xmnp pbias nbias vss vss sg13_lv_nmos w=0.7u l=2u ng=1 as=0.203p ad=0.203p ps=1.98u pd=1.98u                            ; 0.8 uA into the PMOS reference
+xmpbias pbias pbias vdd vdd sg13_lv_pmos w=8u l=4u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
 
 * INPUT FOLLOWERS
-* Each follower sits in its own n-well with the well on its source. The gate area is a compromise between
-* offset and gate leakage onto hold (about 9 pA for 10 um2 at fast_1p32V_85C).
-xmsh fol_hold pbias vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u                      ; 4 uA
-xmfh vss hold fol_hold fol_hold sg13_lv_pmos w=10u l=1u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
-xmsd fol_dac pbias vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-xmfd vss dac fol_dac fol_dac sg13_lv_pmos w=10u l=1u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
+* Each follower sits in its own n-well tied to its source. The gate area trades offset against
+* gate leakage onto hold (30 pA at fast_1p32V_85C with hold near vss). The width is kept small
+* because the bias dependence of the gate-drain overlap is what changes the capacitance on dac.
+xmsh fol_hold pbias vdd vdd sg13_lv_pmos w=48u l=4u ng=4 as=13.92p ad=13.92p ps=96.58u pd=96.58u                        ; 4.5 uA, wide for headroom at vref, long for matching
+xmfh vss hold fol_hold fol_hold sg13_lv_pmos w=16u l=1u ng=2 as=4.64p ad=4.64p ps=32.58u pd=32.58u
+xmsd fol_dac pbias vdd vdd sg13_lv_pmos w=48u l=4u ng=4 as=13.92p ad=13.92p ps=96.58u pd=96.58u
+xmfd vss dac fol_dac fol_dac sg13_lv_pmos w=16u l=1u ng=2 as=4.64p ad=4.64p ps=32.58u pd=32.58u
 
 * PREAMPLIFIER
-* The pair runs in weak inversion, so its gain is the load drop over n*kT/q, about 9.
-xrlh vdd pre_hold vss rppd w=0.5u l=194u                                                                             ; 100 kOhm
-xrld vdd pre_dac vss rppd w=0.5u l=194u
-xmph pre_hold fol_hold tail vss sg13_lv_nmos w=40u l=2.5u ng=4 as=11.6p ad=11.6p ps=80.58u pd=80.58u                ; large for offset
-xmpd pre_dac fol_dac tail vss sg13_lv_nmos w=40u l=2.5u ng=4 as=11.6p ad=11.6p ps=80.58u pd=80.58u
-xmtl tail nbias vss vss sg13_lv_nmos w=12u l=2u ng=2 as=3.48p ad=3.48p ps=24.58u pd=24.58u                          ; 6 uA
+* The load drop at full tail current stays below the drain headroom at vref, so the pair never
+* enters triode. A triode input device would add a slow, level-dependent load to dac.
+xrlh vdd pre_hold vss rppd w=0.5u l=112u                                                                                ; 58 kOhm, gain about 4.8
+xrld vdd pre_dac vss rppd w=0.5u l=112u
+xmph pre_hold fol_hold tail vss sg13_lv_nmos w=60u l=2.5u ng=6 as=17.4p ad=17.4p ps=120.6u pd=120.6u                    ; large for offset
+xmpd pre_dac fol_dac tail vss sg13_lv_nmos w=60u l=2.5u ng=6 as=17.4p ad=17.4p ps=120.6u pd=120.6u
+xmtl tail nbias vss vss sg13_lv_nmos w=6u l=2u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u                               ; 6.7 uA
+xcph pre_hold vss cap_cmim w=10u l=10u                                                                                  ; output pole near 9.5 MHz, sets the noise bandwidth
+xcpd pre_dac vss cap_cmim w=10u l=10u
 
 * STRONGARM LATCH
 xmlt strong_tail latch vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xmia node_a pre_dac strong_tail vss sg13_lv_nmos w=8u l=1u ng=2 as=2.32p ad=2.32p ps=16.58u pd=16.58u                ; long for offset
-xmib node_b pre_hold strong_tail vss sg13_lv_nmos w=8u l=1u ng=2 as=2.32p ad=2.32p ps=16.58u pd=16.58u
+xmia node_a pre_dac strong_tail vss sg13_lv_nmos w=16u l=2u ng=4 as=4.64p ad=4.64p ps=32.58u pd=32.58u                  ; large for offset, the preamplifier gain is below 5
+xmib node_b pre_hold strong_tail vss sg13_lv_nmos w=16u l=2u ng=4 as=4.64p ad=4.64p ps=32.58u pd=32.58u
 xmna lat_a lat_b node_a vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xmnb lat_b lat_a node_b vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xmpa lat_a lat_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
@@ -60,16 +66,16 @@ xmon out q_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.5
 
 * WIRE LOADS
 * The follower outputs also carry their n-well to substrate capacitance.
-xcw1 fol_hold vss cparasitic c=15f
-xcw2 fol_dac vss cparasitic c=15f
+xcw1 fol_hold vss cparasitic c=20f
+xcw2 fol_dac vss cparasitic c=20f
 xcw3 pre_hold vss cparasitic c=3f
 xcw4 pre_dac vss cparasitic c=3f
 xcw5 tail vss cparasitic c=3f
 xcw6 nbias vss cparasitic c=2f
-xcw7 pbias vss cparasitic c=2f
-xcw8 strong_tail vss cparasitic c=1f
-xcw9 node_a vss cparasitic c=1f
-xcw10 node_b vss cparasitic c=1f
+xcw7 pbias vss cparasitic c=3f
+xcw8 strong_tail vss cparasitic c=2f
+xcw9 node_a vss cparasitic c=2f
+xcw10 node_b vss cparasitic c=2f
 xcw11 lat_a vss cparasitic c=1f
 xcw12 lat_b vss cparasitic c=1f
 xcw13 q vss cparasitic c=1f
