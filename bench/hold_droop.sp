@@ -66,7 +66,7 @@ xcomp_high hold_high dac_high latch_high out_high vdd vss comparator
 xout_high out_high_load out_high vdd vss sg13g2_buf_2
 
 .tran 1n 30.1u
-.save v(hold_low) v(hold_high) v(dac_low) v(dac_high) i(vdd_sampler)
+.save v(hold_low) v(hold_high) i(vdd_sampler)
 
 * TRACKING AND OFFSET
 * Tracking is read just before the switch opens, the offset at the first decision after it.

@@ -21,10 +21,9 @@ BITS = 6
 MID_CODE = 1 << (BITS - 1)
 TOP_CODE = (1 << BITS) - 1
 DECISIONS = 2 * BITS
-RATIO_CYCLES = 7  # idle with the new code, then precharge, share and compare for V1 and for V2
 
 SIGNALS = ("c1_ref", "c1_gnd", "c2_ref", "c2_gnd", "share", "copy", "latch", "sample")
-TIME_STEP = 1e-9
+TIME_STEP = 1e-9  # ngspice also takes it as the largest step
 
 
 class SearchError(RuntimeError):
@@ -67,6 +66,41 @@ def check_code(code):
         raise ValueError(f"trim code {code!r} is not in 0..{TOP_CODE}")
 
 
+class CodeStepper:
+    """The sequencer's two binary searches, one decision at a time."""
+
+    def __init__(self):
+        self.code = MID_CODE
+        self.index = 0
+        self.results = []
+
+    @property
+    def search(self):
+        return self.index // BITS
+
+    @property
+    def bit(self):
+        return BITS - 1 - self.index % BITS
+
+    def record(self, votes):
+        """Take the votes of one decision and give the code that the sequencer loads next."""
+        if self.index >= DECISIONS:
+            raise ValueError("both searches are over")
+        decided = decide(self.code, self.bit, majority(votes), self.search)
+        if self.bit:
+            self.code = next_code(decided, self.bit)
+        else:
+            self.results.append(decided)
+            self.code = MID_CODE if self.search == 0 else final_code(*self.results)
+        self.index += 1
+        return self.code
+
+    def result(self):
+        if self.index != DECISIONS:
+            raise ValueError(f"the searches stopped after {self.index} of {DECISIONS} decisions")
+        return SearchResult(self.code, *self.results)
+
+
 def ratio_pct(shared_from_c1, shared_from_c2):
     if not (shared_from_c1 > 0 and shared_from_c2 > 0):
         raise ValueError(f"shared voltages {shared_from_c1!r} and {shared_from_c2!r} are not both positive")
@@ -76,7 +110,7 @@ def ratio_pct(shared_from_c1, shared_from_c2):
 # NGSPICE OUTPUT
 VALUE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 ERROR_LINE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
-                        r"Timestep too small|timestep too small|no such command|is not a valid .* line, ignored|"
+                        r"[Tt]imestep too small|no such command|is not a valid .* line, ignored|"
                         r"^Undefined parameter|No circuit loaded|circuits loaded|Unable to open input file|Too (few|many) parameters for subcircuit|failed!$", re.M)
 STOP_LINE = re.compile(r"^\s*(\d+)\s*: condition met: stop", re.M)
 
@@ -373,7 +407,7 @@ class TrimBench:
         self.session.send(f"delete {stops[-1]}")
 
     def search(self):
-        code, results = MID_CODE, []
+        stepper = CodeStepper()
         for decision in self.decisions:
             self.run_to(decision.end - VOTE_LEAD / 2)
             probes = {f"vote{index}": ("out", time) for index, time in enumerate(decision.votes_at)}
@@ -381,17 +415,12 @@ class TrimBench:
             probes["dac_last"] = ("dac", decision.votes_at[-1])
             values = self.session.measure(probes)
             votes = [int(values[f"vote{index}"] > self.vdd / 2) for index in range(VOTES)]
-            high = majority(votes)
-            decided = decide(code, decision.bit, high, decision.search)
-            self.records.append((decision.search, decision.bit, code, sum(votes), values["hold_last"] - values["dac_last"], decided))
-            if decision.bit:
-                code = next_code(decided, decision.bit)
-            else:
-                results.append(decided)
-                code = MID_CODE if decision.search == 0 else final_code(*results)
-            self.load_code(decision.end, code)
+            tested = stepper.code
+            loaded = stepper.record(votes)
+            self.records.append((decision.search, decision.bit, tested, sum(votes), values["hold_last"] - values["dac_last"], loaded))
+            self.load_code(decision.end, loaded)
         self.write_records()
-        return SearchResult(code, *results)
+        return stepper.result()
 
     def ratios(self, codes):
         """The ratio V1/V2 - 1 in % at up to four codes, measured in the slots after the calibration."""
@@ -414,12 +443,15 @@ class TrimBench:
 
     def write_records(self):
         with open(self.folder / "decisions.csv", "w") as table:
-            table.write("search,bit,code,votes_high,hold_minus_dac_v,decided\n")
-            for search, bit, code, high, difference, decided in self.records:
-                table.write(f"{search},{bit},{code},{high},{difference:.6e},{decided}\n")
+            table.write("search,bit,code,votes_high,hold_minus_dac_v,next_code\n")
+            for search, bit, code, high, difference, loaded in self.records:
+                table.write(f"{search},{bit},{code},{high},{difference:.6e},{loaded}\n")
 
 
 def find_code(header, netlist, folder):
-    """The trim code that the sequencer's calibration finds on the blocks, and its two search results."""
+    """The trim code that the sequencer's calibration finds on the blocks, and its two search results.
+
+    The netlist must hold sg13g2_buf_1 and sg13g2_buf_2 beside the four blocks, so a bench lists them in its cell.
+    """
     with TrimBench(header, netlist, folder) as bench:
         return bench.search()
