@@ -10,6 +10,10 @@ Grisar ADC, power-up calibration and four conversions
 * conversions start at 39.0 us. Each input is applied 0.5 us before its conversion samples.
 .param start=39.0u
 
+* The floating capacitor nodes get 1 TOhm to ground so that the operating point converges at every
+* corner. That is below 0.5 pA on hold, against its 40 pA budget.
+.option rshunt=1e12
+
 * SUPPLIES AND REFERENCE
 vdd vdd 0 {vdd}
 vref_source vref_in 0 {vref}

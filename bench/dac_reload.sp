@@ -107,6 +107,7 @@ let ratio_values = vector(6)
 let results = vector(8)
 let vref_value = vector(2)
 let best = vector(2)
+let probe_time = vector(2)
 
 * TRIM
 * Reload errors are taken at a trimmed ratio, so that they show the switches and not C1/C2. The
@@ -156,10 +157,10 @@ while run < 8
   alterparam precharge = $&precharge
   alterparam sharing = $&sharing
   reset
-  let finish = 8*(precharge + sharing + 50n)
-  let probe = finish + 25n
-  let stop = finish + 30n
+  let probe_time[0] = 8*(precharge + sharing + 50n) + 25n
+  let stop = probe_time[0] + 5n
   tran 1n $&stop
+  let probe = probe_time[0]
   meas tran dac_end find v(dac) at=$&probe
   let results[run] = dac_end
   let run = run + 1

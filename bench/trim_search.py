@@ -273,6 +273,9 @@ def calibration_schedule():
 def deck_text(header, netlist, schedule, vdd):
     lines = ["* trim search on serial_dac and trim_array with the sampler and comparator on hold and dac",
              f'.include "{header}"', f'.include "{netlist}"', "",
+             "* The floating capacitor nodes get 1 TOhm to ground so that the operating point converges",
+             "* under every mismatch draw. That is below 0.5 pA on hold, against its 40 pA budget.",
+             ".option rshunt=1e12", "",
              "* SUPPLIES, REFERENCE AND INPUT",
              "vdd vdd 0 {vdd}",
              "vref_source vref_in 0 {vref}",

@@ -17,8 +17,12 @@ minimum NMOS with the gates on copy:
 | first cut | 2 um NMOS, 1 um PMOS, dummies | 10.8 |
 | 1 | two 0.15 um NMOS in series | 0.71 |
 | 2 | three 0.15 um NMOS in series | 0.44 |
+| 3 | three 0.3 um NMOS in series | 0.36 |
 
-The three-stack stays. About 20 pA of what is left is gate leakage of the comparator's hold follower.
-The row is still missed. Further cuts need a change of the plan, for example a T switch whose middle
+The 0.15 um stack (about 22 kOhm) did not settle hold within the 50 ns copy window, which cost about
+0.04% of ratio after trim (see the note on copy settling), so attempt 3 doubles the width. Its
+leakage came out lower than that of the narrower stack, and the comparator had been revised between
+the two runs, so the two figures are not a clean comparison of width alone. About 20 pA of what is left is gate leakage of the comparator's hold follower.
+The row is still missed after three recorded attempts, with 0.36 LSB as its best figure. Further cuts need a change of the plan, for example a T switch whose middle
 node follows vin during a conversion, or a copy path through the sampler's input, so that the device
 next to hold sees almost no voltage. Both change block ports and go through the design review first.

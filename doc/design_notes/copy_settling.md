@@ -35,7 +35,7 @@ revised comparator (60 um preamplifier pair) on hold and dac as well, the term w
 
 ## Fix
 
-Not made yet. The error must stay near 10 uV at hold, so both the copy path and the dac follower
-must settle within about 45 ns of a vref/2 step on dac. The options are a faster copy path (which
-the hold leakage budget makes hard), faster followers or less preamplifier input capacitance, or a
-copy window that opens later after the share closes.
+The copy stack was widened to three 0.3 um NMOS (about 11 kOhm, 9 ns with Cs), which settles hold
+within the copy window and keeps the droop at fast_1p32V_85C at 0.36 LSB (see the note on copy
+leakage). The follower term is not fixed. Faster followers or a copy window that opens later after
+share closes remain open, and the residual is watched through ratio_trimmed.
