@@ -49,9 +49,15 @@ xcore vin vref clk sample c1_ref c1_gnd c2_ref c2_gnd share copy latch
 * The clock reaches the logic 0.5 ns late, which stands for the flip-flops' clock-to-output delay.
 aclock_in [clk] [d_clk] clock_bridge
 .model clock_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=500p fall_delay=500p
-apins_in [rst_n comp trim_load trim_in5 trim_in4 trim_in3 trim_in2 trim_in1 trim_in0]
-+ [d_rst d_comp d_load d_t5 d_t4 d_t3 d_t2 d_t1 d_t0] pin_bridge
+apins_in [rst_n trim_load trim_in5 trim_in4 trim_in3 trim_in2 trim_in1 trim_in0]
++ [d_rst d_load d_t5 d_t4 d_t3 d_t2 d_t1 d_t0] pin_bridge
 .model pin_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
+
+* The set-reset latch of the comparator can start metastable at the operating point. A comparator
+* bridge without hysteresis then toggles the logic at every iteration and the operating point never
+* settles, so levels between 30% and 70% of vdd are passed on as unknown.
+acomp_in [comp] [d_comp] comp_bridge
+.model comp_bridge adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=100p fall_delay=100p
 asequencer [d_clk d_rst d_comp d_load d_t5 d_t4 d_t3 d_t2 d_t1 d_t0]
 + [d_sample d_c1_ref d_c1_gnd d_c2_ref d_c2_gnd d_share d_copy d_latch d_m5 d_m4 d_m3 d_m2 d_m1 d_m0
 + d_done d_d7 d_d6 d_d5 d_d4 d_d3 d_d2 d_d1 d_d0 d_valid] sequencer
@@ -63,8 +69,11 @@ acodes_out [d_done d_d7 d_d6 d_d5 d_d4 d_d3 d_d2 d_d1 d_d0 d_valid]
 .model logic_bridge dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 
 .control
+* The transient starts from zero without an operating point. At slow_1p08V_m40C the operating point
+* of the comparator latch and the logic bridges alternates without end, and the 16 wait cycles after
+* reset settle every node before the first decision.
 save clk rst_n cal_done valid data7 data6 data5 data4 data3 data2 data1 data0 trim5 trim4 trim3 trim2 trim1 trim0 i(vdd) i(vref_source)
-tran 1n 79.2u
+tran 1n 79.2u uic
 wrdata adc_cal.txt v(clk) v(rst_n) v(cal_done) v(valid) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vdd) i(vref_source)
 .endc
 

@@ -35,7 +35,7 @@ def loaded_deck(code, header, netlist):
             line = f"rtrim{bit} trim_in{bit} {'vdd' if (code >> bit) & 1 else '0'} 1k"
             replaced["trim"] += 1
         elif line.startswith("tran "):
-            line = f"tran 1n {LOADED_STOP}"
+            line = f"tran 1n {LOADED_STOP} uic"
             replaced["tran"] += 1
         elif "$ROOT/" in line:
             line = line.replace("$ROOT/", ROOT + "/")
