@@ -10,10 +10,13 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/ratio_mismatch"))
 
     # SEARCH AND RATIOS IN ONE SESSION
-    with trim_search.TrimBench(header, netlist, folder) as bench:
+    def search_and_ratios(bench):
         result = bench.search()
-        sides = [code for code in (result.code - 1, result.code + 1) if 0 <= code <= trim_search.TOP_CODE]
-        ratios = dict(zip([trim_search.MID_CODE, result.code, *sides], bench.ratios([trim_search.MID_CODE, result.code, *sides])))
+        codes = [trim_search.MID_CODE, result.code]
+        codes += [code for code in (result.code - 1, result.code + 1) if 0 <= code <= trim_search.TOP_CODE]
+        return result, dict(zip(codes, bench.ratios(codes)))
+
+    result, ratios = trim_search.with_retry(header, netlist, folder, search_and_ratios)
 
     with open(folder / "search.txt", "w") as summary:
         summary.write(f"first search {result.first}, second search {result.second}, trim code {result.code}\n")

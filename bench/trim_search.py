@@ -2,6 +2,7 @@ import dataclasses
 import math
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 # SEQUENCER CONSTANTS
@@ -371,7 +372,8 @@ class SearchResult:
 class TrimBench:
     """The calibration as one transient, paused at the end of every decision to read the votes and load the next code."""
 
-    def __init__(self, header, netlist, folder):
+    def __init__(self, header, netlist, folder, time_step=TIME_STEP):
+        self.time_step = time_step
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         header_text = Path(header).read_text()
@@ -402,7 +404,7 @@ class TrimBench:
 
     def run_to(self, time):
         self.session.send(f"stop when time > {time:.12g}")
-        text = self.session.send("resume" if self.started else f"tran {TIME_STEP:g} {self.schedule.time:.12g}")
+        text = self.session.send("resume" if self.started else f"tran {self.time_step:g} {self.schedule.time:.12g}")
         self.started = True
         stops = STOP_LINE.findall(text)
         if not stops:
@@ -451,10 +453,25 @@ class TrimBench:
                 table.write(f"{search},{bit},{code},{high},{difference:.6e},{loaded}\n")
 
 
+def with_retry(header, netlist, folder, work):
+    """work(bench) on a TrimBench. A session that stops on a collapsed time step is run once more with half
+    the step. Some mismatch draws at slow_1p08V_m40C stop so at vref, and the draw is the same in the rerun."""
+    try:
+        with TrimBench(header, netlist, folder) as bench:
+            return work(bench)
+    except SearchError as error:
+        if "imestep too small" not in str(error):
+            raise
+        log = Path(folder) / "trim_search.log"
+        log.rename(log.with_name("trim_search_first.log"))
+        print(f"rerun with a time step of {TIME_STEP / 2:g} s after: {error}", file=sys.stderr)
+        with TrimBench(header, netlist, folder, time_step=TIME_STEP / 2) as bench:
+            return work(bench)
+
+
 def find_code(header, netlist, folder):
     """The trim code that the sequencer's calibration finds on the blocks, and its two search results.
 
     The netlist must hold sg13g2_buf_1 and sg13g2_buf_2 beside the four blocks, so a bench lists them in its cell.
     """
-    with TrimBench(header, netlist, folder) as bench:
-        return bench.search()
+    return with_retry(header, netlist, folder, lambda bench: bench.search())

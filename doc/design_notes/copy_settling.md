@@ -39,3 +39,13 @@ The copy stack was widened to three 0.3 um NMOS (about 11 kOhm, 9 ns with Cs), w
 within the copy window and keeps the droop at fast_1p32V_85C at 0.36 LSB (see the note on copy
 leakage). The follower term is not fixed. Faster followers or a copy window that opens later after
 share closes remain open, and the residual is watched through ratio_trimmed.
+
+## Slow corner
+
+The CI run of the sign-off configuration put the trimmed ratio at slow_1p08V_m40C at 0.49% to 0.63%
+over six mismatch samples (two more stopped on a collapsed time step), although the ratio at the mid
+code was within 0.07%. The search ends five to seven codes high there, so the swap test itself is
+biased at that corner. One attempt tripled the follower current (13 uA, 144/4 current sources), on the
+guess that the dac follower slews too slowly into the preamplifier's gate at slow. Four samples of
+ratio_mismatch at slow_1p08V_m40C then gave 0.39% to 0.51%, so slew is not the main cause, and the
+change was not kept. The cause is still open, and ratio_trimmed is on the pending list.
