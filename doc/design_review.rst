@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before design work began, by reading it against the specification and working
 concrete cases through it. A second review of the plan followed, also by reading. The table keeps each
-finding that held, its fix and the run that covers it. Figures are from the schematic and name the
-run that made them (``signoff run signoff/grisar.toml``, report in build/signoff/grisar/).
+finding that held, its fix and the run that covers it. Figures are from the schematic, from the run of
+``signoff run signoff/grisar.toml`` that ``.ci/run`` made on a clean clone of commit edd993f.
 
 First review
 ------------
@@ -24,27 +24,34 @@ First review
        12.25 LSB, the code came out as 131.
      - PMOS source followers, always on, ahead of an NMOS-input preamplifier.
      - adc_cal converts 12.25, 127.75, 243.75 and 128.25 LSB in that order (row convert_typ).
+       Codes 12, 127, 243 and 128, 0.25 LSB at typ_1p20V_27C.
    * - R2
      - serious
      - Switch injection builds up through the LSB-first reload to -(e + 2d), about -1.5 LSB.
      - Half-size dummies on the precharge and share switches, minimum length.
      - dac_reload reloads codes 13, 127, 128 and 129 at the trimmed ratio (row reload_injection).
+       0.032 LSB at typ_1p20V_27C, 0.136 LSB at slow_1p08V_m40C.
    * - R3
      - serious
      - The ratio after trim was taken from the voltages that the search balances.
      - The ratio is V1/V2 - 1 on dac with copy open, one share out of each capacitor.
      - ratio_mismatch prints it at the mid code, at the found code and at the codes either side.
+       After trim 0.05% to 0.16% at typ_1p20V_27C and 0.49% to 0.63% at slow_1p08V_m40C, so
+       ratio_trimmed is missed and pending (see the note on copy settling).
    * - R4
      - serious
      - A long-channel switch leaks about 7 nA onto hold at fast_1p32V_85C.
      - Only short-channel devices touch hold, and the comparator inputs are exchanged by exchanging
        the capacitor roles.
      - hold_droop with the sampler, the serial DAC and the comparator on hold (row hold_droop).
+       0.07 LSB at typ, 0.09 at slow, 0.36 at fast_1p32V_85C, missed and pending. Short-channel
+       switches alone do not keep the leakage below 40 pA at 85 C (see the note on copy leakage).
    * - R5
      - serious
      - The dac-side input device changes the dac capacitance by 25 fF with the sign of the input.
      - Source followers keep the dac capacitance constant within 1 fF.
-     - comparator_cap sweeps dac across hold (row dac_capacitance).
+     - comparator_cap sweeps dac across hold (row dac_capacitance). 0.81 fF at typ, 0.51 at
+       slow, 1.15 at fast_1p32V_85C, missed and pending.
    * - R6
      - serious
      - One trim step is below the comparator noise, so a noiseless transient cannot show the
@@ -66,7 +73,7 @@ First review
      - moderate
      - With cap = wcs, a 2.8 kOhm precharge switch leaves 0.21 LSB after 50 ns.
      - Precharge switches of 2.5 kOhm or less at slow_1p08V_m40C.
-     - dac_reload at slow_1p08V_m40C (row dac_settling).
+     - dac_reload at slow_1p08V_m40C (row dac_settling). 0.0043 LSB.
 
 Second review
 -------------
@@ -100,4 +107,5 @@ Second review
        noise.
      - The sequencer renews both held voltages between three groups of three votes (passes 4, 2
        and 2), within 388 cycles.
-     - adc_cal (row cal_cycles). The model with kT/C noise is not built yet.
+     - adc_cal (row cal_cycles), 388 cycles at every corner. The model with kT/C noise is not
+       built yet, and neither is the rebudget at three sigma.

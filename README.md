@@ -25,10 +25,26 @@ A conversion takes 100 cycles of the 10 MHz clock, and the input range is 0 to v
 
 ## Results
 
-Figures from `signoff run signoff/grisar.toml` on the schematic (transistors, junction areas and
-estimated wire loads). No block is drawn yet, and the model is not built yet.
+The figures below are from `signoff run signoff/grisar.toml` as `.ci/run` ran it on a clean clone of
+commit edd993f, on the schematic (transistors, junction areas and estimated wire loads). No block is
+drawn yet, so no figure is from an extracted layout, and the model is not built yet.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Where | From | Status |
+|---|---|---|---|---|---|
+| convert_typ, four DC inputs after calibration | 1 LSB | 0.25 LSB (codes 12, 127, 243, 128, trim code 34) | typ_1p20V_27C | schematic | met on the schematic; the extracted core is not built |
+| convert_corners, four inputs with the trim code loaded | 1.5 LSB | 0.75 LSB (0.25 at typ and slow) | fast_1p32V_85C | schematic | met |
+| cal_cycles | 400 cycles | 388 cycles | every corner | schematic | met |
+| power_analog, vdd and vref while converting | 80 uA | 21.0 uA (14.6 at slow, 28.7 at fast) | typ_1p20V_27C | schematic | met |
+| ratio_trimmed, 8 mismatch samples a corner | 0.15% | 0.63% | slow_1p08V_m40C | schematic | missed, pending (typ 0.05 to 0.16%, fast 0.03 to 0.10%) |
+| ratio_untrimmed (reported) | none | 0.07% | mid code 32 | schematic | two slow samples stopped on a collapsed time step in that run |
+| comparator_noise, from .noise | 300 uV | 161 uV (143 at typ, 122 at slow) | fast_1p32V_85C | schematic | met |
+| reload_injection (review R2) | 0.2 LSB | 0.032 LSB | typ_1p20V_27C | schematic | met |
+| dac_settling (review R9) | 0.125 LSB | 0.0043 LSB | slow_1p08V_m40C | schematic | met |
+| hold_droop (review R4) | 0.2 LSB | 0.36 LSB (0.07 at typ, 0.09 at slow) | fast_1p32V_85C | schematic | missed, pending |
+| dac_capacitance (review R5) | 1 fF | 1.15 fF (0.81 at typ, 0.51 at slow) | fast_1p32V_85C | schematic | missed, pending |
+
+The model rows, the logic and flow rows, the goal total_current_ua and the four drawn blocks are not
+built yet.
 
 Rows that are not met yet, and every part that is not built yet, are listed in signoff/pending with
 their best figure and reason.
@@ -45,7 +61,12 @@ Two commands set up and run everything on a fresh machine:
 | `.ci/run` | installs the Python packages (numpy, matplotlib, pytest) and any missing system package, builds the sequencer and runs the test command `make test`, which runs the Python tests and then `signoff run` on each configuration in signoff/ |
 | `make typical` | builds the sequencer and runs the whole ADC at typ_1p20V_27C: reset, calibration and four conversions, printing the trim code and the four codes |
 
-CPU_TIMES
+The whole CI run took 28.4 minutes on 8 cores (205 CPU minutes), measured with `time` around
+`.ci/run` on that clone. Its adc_cal run at typ_1p20V_27C (reset, calibration and four conversions,
+79 us of transient, one ngspice thread) took 16.3 minutes from its deck to the end of its log, which is
+over the plan's 10 minutes. The three corners of adc_cal run in parallel, so they do not set the length
+of the CI run. In the same run the trimmed bench took 11 to 13 minutes a corner, and a ratio_mismatch
+sample about 4 minutes.
 
 ## Blocks
 
