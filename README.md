@@ -25,8 +25,8 @@ A conversion takes 100 cycles of the 10 MHz clock, and the input range is 0 to v
 
 ## Results
 
-The figures below are from `signoff run signoff/grisar.toml` as `.ci/run` ran it on a clean clone of
-commit edd993f, on the schematic (transistors, junction areas and estimated wire loads). No block is
+The figures below are from `signoff run signoff/grisar.toml` as `.ci/run` ran it on clean clones of
+commits edd993f and 045a6a8 (the same table both times), on the schematic (transistors, junction areas and estimated wire loads). No block is
 drawn yet, so no figure is from an extracted layout, and the model is not built yet.
 
 | Row | Limit | Worst | Where | From | Status |
@@ -36,7 +36,7 @@ drawn yet, so no figure is from an extracted layout, and the model is not built 
 | cal_cycles | 400 cycles | 388 cycles | every corner | schematic | met |
 | power_analog, vdd and vref while converting | 80 uA | 21.0 uA (14.6 at slow, 28.7 at fast) | typ_1p20V_27C | schematic | met |
 | ratio_trimmed, 8 mismatch samples a corner | 0.15% | 0.63% | slow_1p08V_m40C | schematic | missed, pending (typ 0.05 to 0.16%, fast 0.03 to 0.10%) |
-| ratio_untrimmed (reported) | none | 0.07% | mid code 32 | schematic | two slow samples stopped on a collapsed time step in that run |
+| ratio_untrimmed (reported) | none | 0.07% | mid code 32 | schematic | two slow samples give no value (see signoff/pending) |
 | comparator_noise, from .noise | 300 uV | 161 uV (143 at typ, 122 at slow) | fast_1p32V_85C | schematic | met |
 | reload_injection (review R2) | 0.2 LSB | 0.032 LSB | typ_1p20V_27C | schematic | met |
 | dac_settling (review R9) | 0.125 LSB | 0.0043 LSB | slow_1p08V_m40C | schematic | met |
@@ -61,7 +61,7 @@ Two commands set up and run everything on a fresh machine:
 | `.ci/run` | installs the Python packages (numpy, matplotlib, pytest) and any missing system package, builds the sequencer and runs the test command `make test`, which runs the Python tests and then `signoff run` on each configuration in signoff/ |
 | `make typical` | builds the sequencer and runs the whole ADC at typ_1p20V_27C: reset, calibration and four conversions, printing the trim code and the four codes |
 
-The whole CI run took 28.4 minutes on 8 cores (205 CPU minutes), measured with `time` around
+The whole CI run took 28.4 minutes on 8 cores (205 CPU minutes, the same on both clones), measured with `time` around
 `.ci/run` on that clone. Its adc_cal run at typ_1p20V_27C (reset, calibration and four conversions,
 79 us of transient, one ngspice thread) took 16.3 minutes from its deck to the end of its log, which is
 over the plan's 10 minutes. The three corners of adc_cal run in parallel, so they do not set the length
