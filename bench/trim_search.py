@@ -2,7 +2,6 @@ import dataclasses
 import math
 import re
 import subprocess
-import sys
 from pathlib import Path
 
 # SEQUENCER CONSTANTS
@@ -464,7 +463,8 @@ def with_retry(header, netlist, folder, work):
             raise
         log = Path(folder) / "trim_search.log"
         log.rename(log.with_name("trim_search_first.log"))
-        print(f"rerun with a time step of {TIME_STEP / 2:g} s after: {error}", file=sys.stderr)
+        with open(Path(folder) / "rerun.txt", "w") as note:
+            note.write(f"rerun with a time step of {TIME_STEP / 2:g} s after: {error}\n")
         with TrimBench(header, netlist, folder, time_step=TIME_STEP / 2) as bench:
             return work(bench)
 

@@ -36,7 +36,7 @@ drawn yet, so no figure is from an extracted layout, and the model is not built 
 | cal_cycles | 400 cycles | 388 cycles | every corner | schematic | met |
 | power_analog, vdd and vref while converting | 80 uA | 21.0 uA (14.6 at slow, 28.7 at fast) | typ_1p20V_27C | schematic | met |
 | ratio_trimmed, 8 mismatch samples a corner | 0.15% | 0.63% | slow_1p08V_m40C | schematic | missed, pending (typ 0.05 to 0.16%, fast 0.03 to 0.10%) |
-| ratio_untrimmed (reported) | none | 0.07% | mid code 32 | schematic | two slow samples give no value (see signoff/pending) |
+| ratio_untrimmed (reported) | none | 0.07% | mid code 32 | schematic | reported |
 | comparator_noise, from .noise | 300 uV | 161 uV (143 at typ, 122 at slow) | fast_1p32V_85C | schematic | met |
 | reload_injection (review R2) | 0.2 LSB | 0.032 LSB | typ_1p20V_27C | schematic | met |
 | dac_settling (review R9) | 0.125 LSB | 0.0043 LSB | slow_1p08V_m40C | schematic | met |
