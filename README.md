@@ -26,7 +26,7 @@ A conversion takes 100 cycles of the 10 MHz clock, and the input range is 0 to v
 ## Results
 
 The figures below are from `signoff run signoff/grisar.toml` as `.ci/run` ran it on clean clones of
-commits edd993f and 045a6a8 (the same table both times), on the schematic (transistors, junction areas and estimated wire loads). No block is
+commits edd993f and 045a6a8 (the same table both times; a third run on 02081df gave values for all 24 ratio samples, worst 0.63% at slow), on the schematic (transistors, junction areas and estimated wire loads). No block is
 drawn yet, so no figure is from an extracted layout, and the model is not built yet.
 
 | Row | Limit | Worst | Where | From | Status |
