@@ -10,8 +10,8 @@ Grisar ADC, power-up calibration and four conversions
 * conversions start at 39.0 us. Each input is applied 0.5 us before its conversion samples.
 .param start=39.0u
 
-* The floating capacitor nodes get 1 TOhm to ground so that the operating point converges at every
-* corner. That is below 0.5 pA on hold, against its 40 pA budget.
+* The floating capacitor nodes get 1 TOhm to ground, the same as in the trim search, so that both
+* benches see the same circuit. That is below 0.5 pA on hold, against its 40 pA budget.
 .option rshunt=1e12
 
 * SUPPLIES AND REFERENCE
