@@ -6,11 +6,12 @@ Comparator dac-input capacitance as dac sweeps from 0 to vref, hold at vref/2, l
 vdd vdd 0 {vdd}
 
 * INPUTS
-* Hold sits on its sampling capacitor. The capacitance on dac is taken from the current through
-* the 1 kOhm source resistor at 1 MHz, a decade below the preamplifier pole, so all charge that
-* settles within a share is counted.
+* Hold floats on Cs at 1 MHz as it does in operation. The inductor sets its dc level without the
+* drop that gate leakage would leave across a large resistor, and it shifts Cs by 0.25 fF in 1 pF.
+* The capacitance on dac is taken from the current through its 1 kOhm source resistor at 1 MHz, a
+* decade below the preamplifier pole, so all charge that settles within a share is counted.
 vhold_source hold_source 0 {vref/2}
-rhold hold_source hold 1k
+lhold hold_source hold 100
 xcs hold 0 cap_cmim w=25.8u l=25.8u
 vdac_source dac_source 0 {fraction*vref} ac 1
 rdac dac_source dac 1k
@@ -34,8 +35,8 @@ while index < points
   alterparam fraction = $&fraction
   reset
   ac lin 1 1meg 1meg
-  let admittance = (v(dac_source) - v(dac))/(1k*v(dac))
-  let capacitance[index] = imag(admittance)/(2*pi*1meg)
+  let admittance = (v(dac_source) - v(dac))/(@rdac[resistance]*v(dac))
+  let capacitance[index] = imag(admittance)/(2*pi*real(frequency))
   let index = index + 1
 end
 

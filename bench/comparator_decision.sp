@@ -69,7 +69,7 @@ xcomparator hold dac latch out vdd_comparator 0 comparator
 xload out_buffered out vdd 0 sg13g2_buf_1
 
 .control
-save out latch hold dac vdd vdd_comparator#branch
+save out latch hold dac vdd vdd_comparator#branch xcomparator.set xcomparator.reset
 
 compose commons values 0.02 0.225 0.43
 compose step_expected values 0 1 0 0 1 1 0
@@ -113,20 +113,33 @@ while run < 3
   end
 
   * DECISIONS
-  * The time that out spends on the wrong side after the latch rises is integrated, so a
-  * decision that never comes counts 49 ns.
+  * A decision counts when exactly one of set and reset is high at the read, on the expected side,
+  * and out agrees. The set-reset latch keeps the last decision on out, so the late time integrates
+  * out being wrong or set and reset being undecided, from the falling clock edge to the read. A
+  * decision that never comes counts 49 ns even when out already stood on the expected side.
+  let undecided = 1 - abs(v(xcomparator.set) - v(xcomparator.reset))/supply
   let index = 0
   while index < 27
     let rise = rises[index]
     let read = rise + 49n
     let expected = expected_values[index]
     let wrong = expected*(1 - v(out)/supply) + (1 - expected)*v(out)/supply
+    let pending = undecided + wrong - undecided*wrong
+
+    * A failed meas keeps its old value, so each is cleared first and a miss voids the run.
+    unlet out_read set_read reset_read late
     meas tran out_read find v(out) at=$&read
-    meas tran late integ wrong from=$&rise to=$&read
-    let decision = out_read gt supply/2
-    let failures = failures + (decision ne expected)
+    meas tran set_read find v(xcomparator.set) at=$&read
+    meas tran reset_read find v(xcomparator.reset) at=$&read
+    meas tran late integ pending from=$&rise to=$&read
+    let set_high = set_read gt supply/2
+    let reset_high = reset_read gt supply/2
+    let out_high = out_read gt supply/2
+    let right = (set_high ne reset_high)*(set_high eq expected)*(out_high eq expected)
+    let failures = failures + 1 - right
     let late_worst = late_worst + (late - late_worst)*(late gt late_worst)
     if index < 21
+      unlet difference_rise difference_read
       meas tran difference_rise find difference at=$&rise
       meas tran difference_read find difference at=$&read
       let kick = abs(difference_read - difference_rise)

@@ -1,7 +1,12 @@
-Comparator input-referred noise at balance, mid range, latch in reset
+Comparator input-referred noise at balance, mid range, estimated from .noise
 
 * KLU gives wrong .noise results, so the sparse solver is forced.
 .options sparse
+
+* RUN SETTINGS
+* latch_level is the latch input in units of vdd for the operating points, pin the resistance that
+* holds node_a and node_b at vdd, coupling the capacitance that drives the latch input.
+.param latch_level=0 pin=1e15 coupling=1e-18
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -16,13 +21,31 @@ vdac_source dac_source 0 {vref/2} ac -0.5
 rdac dac_source dac 1k noisy=0
 xc2 dac 0 cap_cmim w=39u l=39u
 
-* LATCH IN RESET
-vlatch latch_in 0 0
+* LATCH
+* The pulse serves the transient that times the latch's integration. Operating points take the
+* dc value.
+vlatch latch_in 0 dc {latch_level*vdd} pulse(0 {vdd} 10n 0.1n 0.1n 50n 100n)
 xlatch_buf latch latch_in vdd 0 sg13g2_buf_2
 
 * DEVICE UNDER TEST AND LOAD
 xcomparator hold dac latch out vdd 0 comparator
 xload out_buffered out vdd 0 sg13g2_buf_1
+
+* LATCH LINEARISED AT THE START OF EVALUATION
+* With pin low, node_a and node_b are held at vdd, their level at the end of reset, and sense
+* carries the difference of the currents that the input pair draws from them. With coupling at
+* 1 F, pre_dac is driven and pre_hold grounded through capacitors far too large to change at any
+* analysed frequency, which also keeps the preamplifier's noise out of this run. The coupling is
+* 1 aF in the other runs, because a farad in the transient stops it on a collapsed time step.
+vnode_a node_a_pin 0 {vdd}
+rnode_a node_a_pin xcomparator.node_a {pin} noisy=0
+vnode_b node_b_pin 0 {vdd}
+rnode_b node_b_pin xcomparator.node_b {pin} noisy=0
+hsense_a sense_a 0 vnode_a 1
+hsense_b sense sense_a vnode_b -1
+vlatch_input latch_input 0 0 ac 1
+ccouple_dac latch_input xcomparator.pre_dac {coupling}
+ccouple_hold 0 xcomparator.pre_hold {coupling}
 
 .control
 * GAIN
@@ -32,7 +55,7 @@ let gain_curve = abs(v(xcomparator.pre_hold) - v(xcomparator.pre_dac))/abs(v(hol
 let gain = gain_curve[0]
 meas ac pole when gain_curve=gain/sqrt(2)
 
-* NOISE
+* PREAMPLIFIER NOISE
 * The band runs from 1 kHz, about a hundredth of the conversion rate, to 10 GHz, far above the
 * output pole. A second run with the noise of the rppd loads switched off shows their share.
 noise v(xcomparator.pre_hold, xcomparator.pre_dac) vhold_source dec 20 1k 10G
@@ -40,14 +63,45 @@ alter @n.xcomparator.xrlh.nr1[sw_noise]=0
 alter @n.xcomparator.xrld.nr1[sw_noise]=0
 noise v(xcomparator.pre_hold, xcomparator.pre_dac) vhold_source dec 20 1k 10G
 
+* LATCH INTEGRATION TIME
+* The input pair integrates its current on node_a and node_b from the latch edge until the
+* cross-coupled pair pulls lat_a and lat_b down, taken at 90% of vdd. An integration over T
+* passes white noise like a brick-wall band of 1/(2T), which ends the latch noise band.
+tran 0.01n 20n
+let supply = v(vdd)[0]
+let latch_half = supply/2
+let regeneration_level = 0.9*supply
+let latch_common = (v(xcomparator.lat_a) + v(xcomparator.lat_b))/2
+meas tran evaluation_start when v(latch)=latch_half rise=1
+meas tran regeneration_start when latch_common=regeneration_level fall=1
+let integration = regeneration_start - evaluation_start
+let band = 1/(2*integration)
+let integration_ps = integration*1e12
+echo "latch_integration_ps = $&integration_ps"
+
+* LATCH NOISE
+alterparam latch_level=1
+alterparam pin=1m
+alterparam coupling=1
+reset
+noise v(sense) vlatch_input dec 20 1k $&band
+
 * FIGURES
+* The total is an estimate from .noise. Its latch part leaves out the cross-coupled pair and the
+* reset noise of node_a and node_b.
 let gain = ac1.gain
-let input_noise = noise2.onoise_total/gain*1e6
+let input_noise_preamp = noise2.onoise_total/gain*1e6
 let noise_without_loads = noise4.onoise_total/gain*1e6
-let load_noise = sqrt(input_noise*input_noise - noise_without_loads*noise_without_loads)
+let load_noise = sqrt(input_noise_preamp^2 - noise_without_loads^2)
+let latch_input_noise = noise6.inoise_total*1e6
+let input_noise_latch = latch_input_noise/gain
+let input_noise = sqrt(input_noise_preamp^2 + input_noise_latch^2)
 let pole_mhz = ac1.pole/1e6
 echo "preamp_gain = $&gain"
 echo "preamp_pole_mhz = $&pole_mhz"
+echo "latch_input_noise_uv = $&latch_input_noise"
+echo "input_noise_preamp_uv = $&input_noise_preamp"
+echo "input_noise_latch_uv = $&input_noise_latch"
 echo "input_noise_uv = $&input_noise"
 echo "input_noise_without_loads_uv = $&noise_without_loads"
 echo "load_noise_uv = $&load_noise"

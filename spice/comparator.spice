@@ -12,34 +12,38 @@ xmpbias pbias pbias vdd vdd sg13_lv_pmos w=8u l=4u ng=1 as=2.32p ad=2.32p ps=16.
 * Each follower sits in its own n-well tied to its source. The gate area trades offset against
 * gate leakage onto hold (30 pA at fast_1p32V_85C with hold near vss). The width is kept small
 * because the bias dependence of the gate-drain overlap is what changes the capacitance on dac.
-xmsh fol_hold pbias vdd vdd sg13_lv_pmos w=48u l=4u ng=4 as=13.92p ad=13.92p ps=96.58u pd=96.58u                        ; 4.5 uA, wide for headroom at vref, long for matching
+* The follower and its current source set most of the input noise, and their current also sets
+* how fast fol_dac recovers from a share that leaves dac vref/2 away from hold.
+xmsh fol_hold pbias vdd vdd sg13_lv_pmos w=84u l=4u ng=7 as=24.36p ad=24.36p ps=168.58u pd=168.58u                      ; 7.9 uA, wide for headroom at vref, long for matching
 xmfh vss hold fol_hold fol_hold sg13_lv_pmos w=16u l=1u ng=2 as=4.64p ad=4.64p ps=32.58u pd=32.58u
-xmsd fol_dac pbias vdd vdd sg13_lv_pmos w=48u l=4u ng=4 as=13.92p ad=13.92p ps=96.58u pd=96.58u
+xmsd fol_dac pbias vdd vdd sg13_lv_pmos w=84u l=4u ng=7 as=24.36p ad=24.36p ps=168.58u pd=168.58u
 xmfd vss dac fol_dac fol_dac sg13_lv_pmos w=16u l=1u ng=2 as=4.64p ad=4.64p ps=32.58u pd=32.58u
 
 * PREAMPLIFIER
 * The load drop at full tail current stays below the drain headroom at vref, so the pair never
 * enters triode. A triode input device would add a slow, level-dependent load to dac.
-xrlh vdd pre_hold vss rppd w=0.5u l=112u                                                                                ; 58 kOhm, gain about 4.8
-xrld vdd pre_dac vss rppd w=0.5u l=112u
+* The output pole cannot go lower, because the preamplifier must recover from full steering to
+* a 0.3 mV decision within 130 ns at slow_1p08V_m40C. Noise is lowered by current instead.
+xrlh vdd pre_hold vss rppd w=0.5u l=75u                                                                                 ; 38.8 kOhm, gain about 4.7
+xrld vdd pre_dac vss rppd w=0.5u l=75u
 xmph pre_hold fol_hold tail vss sg13_lv_nmos w=60u l=2.5u ng=6 as=17.4p ad=17.4p ps=120.6u pd=120.6u                    ; large for offset
 xmpd pre_dac fol_dac tail vss sg13_lv_nmos w=60u l=2.5u ng=6 as=17.4p ad=17.4p ps=120.6u pd=120.6u
-xmtl tail nbias vss vss sg13_lv_nmos w=6u l=2u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u                               ; 6.7 uA
-xcph pre_hold vss cap_cmim w=10u l=10u                                                                                  ; output pole near 9.5 MHz, sets the noise bandwidth
-xcpd pre_dac vss cap_cmim w=10u l=10u
+xmtl tail nbias vss vss sg13_lv_nmos w=9u l=2u ng=3 as=2.61p ad=2.61p ps=18.58u pd=18.58u                               ; 10 uA
+xcph pre_hold vss cap_cmim w=13.3u l=13.3u                                                                              ; output pole near 9.7 MHz, sets the noise bandwidth
+xcpd pre_dac vss cap_cmim w=13.3u l=13.3u
 
 * STRONGARM LATCH
-xmlt strong_tail latch vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xmia node_a pre_dac strong_tail vss sg13_lv_nmos w=16u l=2u ng=4 as=4.64p ad=4.64p ps=32.58u pd=32.58u                  ; large for offset, the preamplifier gain is below 5
-xmib node_b pre_hold strong_tail vss sg13_lv_nmos w=16u l=2u ng=4 as=4.64p ad=4.64p ps=32.58u pd=32.58u
-xmna lat_a lat_b node_a vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xmnb lat_b lat_a node_b vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xmlt strong_tail latch vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xmia node_a pre_dac strong_tail vss sg13_lv_nmos w=32u l=2u ng=8 as=9.28p ad=9.28p ps=64.58u pd=64.58u                  ; large for offset and kT/C on node_a and node_b
+xmib node_b pre_hold strong_tail vss sg13_lv_nmos w=32u l=2u ng=8 as=9.28p ad=9.28p ps=64.58u pd=64.58u
+xmna lat_a lat_b node_a vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xmnb lat_b lat_a node_b vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xmpa lat_a lat_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xmpb lat_b lat_a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xmra lat_a latch vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xmrb lat_b latch vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xmrc node_a latch vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xmrd node_b latch vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xmra lat_a latch vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xmrb lat_b latch vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xmrc node_a latch vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xmrd node_b latch vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * OUTPUT INVERTERS
 * The inverters keep the set-reset state off lat_a and lat_b, where its Miller load would act as
@@ -63,6 +67,12 @@ xmnn2 q_n q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58
 * OUTPUT BUFFER
 xmop out q_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xmon out q_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+
+* DAC SLOPE COMPENSATION
+* The gate-drain overlap of the dac follower falls as dac rises. This NMOS turns on across the top
+* of the range, and its rising gate capacitance offsets that slope (1.19 fF to 0.71 fF change over
+* 0 to vref at fast_1p32V_85C). Only dac carries it, because hold must not see more gate leakage.
+xmslope vss dac vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
 * WIRE LOADS
 * The follower outputs also carry their n-well to substrate capacitance.
