@@ -7,6 +7,14 @@ Serial DAC reload error, settling and C1/C2 ratio at trim code 32
 .param edge=0.2n skew=1n gap=50n
 .param period={precharge + sharing + gap}
 
+* Every transient starts from zero with uic. For settle, C1 and C2 are held in reset and hold
+* samples a mid-scale input, so that the comparator loads dac as it does in a conversion. The
+* operating point has no DC path on c1, dac and hold and a bistable comparator latch, and ngspice
+* only reached it through its transient fallback, which left hold anywhere from 0.02 V to 0.68 V.
+* The comparator's pbias is the slowest node and needs about 5 us at slow_1p08V_m40C.
+.param settle=6u
+.csparam settle={settle}
+
 .param bit0={floor(code/pow(2, first)) - 2*floor(code/pow(2, first+1))}
 .param bit1={floor(code/pow(2, first+1)) - 2*floor(code/pow(2, first+2))}
 .param bit2={floor(code/pow(2, first+2)) - 2*floor(code/pow(2, first+3))}
@@ -16,29 +24,32 @@ Serial DAC reload error, settling and C1/C2 ratio at trim code 32
 .param bit6={floor(code/pow(2, first+6)) - 2*floor(code/pow(2, first+7))}
 .param bit7={floor(code/pow(2, first+7)) - 2*floor(code/pow(2, first+8))}
 
-.param ref0={vdd*(1-swap)*bit0} gnd0={vdd*(1 - (1-swap)*bit0)} start0={gap}
-.param ref1={vdd*(1-swap)*bit1} gnd1={vdd*(1 - (1-swap)*bit1)} start1={gap + period}
-.param ref2={vdd*(1-swap)*bit2} gnd2={vdd*(1 - (1-swap)*bit2)} start2={gap + 2*period}
-.param ref3={vdd*(1-swap)*bit3} gnd3={vdd*(1 - (1-swap)*bit3)} start3={gap + 3*period}
-.param ref4={vdd*(1-swap)*bit4} gnd4={vdd*(1 - (1-swap)*bit4)} start4={gap + 4*period}
-.param ref5={vdd*(1-swap)*bit5} gnd5={vdd*(1 - (1-swap)*bit5)} start5={gap + 5*period}
-.param ref6={vdd*(1-swap)*bit6} gnd6={vdd*(1 - (1-swap)*bit6)} start6={gap + 6*period}
-.param ref7={vdd*(1-swap)*bit7} gnd7={vdd*(1 - (1-swap)*bit7)} start7={gap + 7*period}
+.param ref0={vdd*(1-swap)*bit0} gnd0={vdd*(1 - (1-swap)*bit0)} start0={settle + gap}
+.param ref1={vdd*(1-swap)*bit1} gnd1={vdd*(1 - (1-swap)*bit1)} start1={settle + gap + period}
+.param ref2={vdd*(1-swap)*bit2} gnd2={vdd*(1 - (1-swap)*bit2)} start2={settle + gap + 2*period}
+.param ref3={vdd*(1-swap)*bit3} gnd3={vdd*(1 - (1-swap)*bit3)} start3={settle + gap + 3*period}
+.param ref4={vdd*(1-swap)*bit4} gnd4={vdd*(1 - (1-swap)*bit4)} start4={settle + gap + 4*period}
+.param ref5={vdd*(1-swap)*bit5} gnd5={vdd*(1 - (1-swap)*bit5)} start5={settle + gap + 5*period}
+.param ref6={vdd*(1-swap)*bit6} gnd6={vdd*(1 - (1-swap)*bit6)} start6={settle + gap + 6*period}
+.param ref7={vdd*(1-swap)*bit7} gnd7={vdd*(1 - (1-swap)*bit7)} start7={settle + gap + 7*period}
 
-* SUPPLIES AND REFERENCE
+* SUPPLIES, REFERENCE AND INPUT
 vdd vdd 0 {vdd}
 vref vref_source 0 {vref}
 rref vref_source vref 50
 xcref vref 0 cap_cmim w=115u l=115u
+vin vin_source 0 {vref/2}
+rin vin_source vin 1k
 
 * DEVICE UNDER TEST
-xdac vref c1 dac hold c1_ref c1_gnd c2_ref c2_gnd share copy vdd 0 serial_dac
+xdac vref vin c1 dac hold c1_ref c1_gnd c2_ref c2_gnd share copy tie vdd 0 serial_dac
 xtrim c1 trim0 trim1 trim2 trim3 trim4 trim5 vdd 0 trim_array
 
 * LOADS
-vsample sample 0 0
+vsample sample_in 0 pulse(0 {vdd} {settle/4} {edge} {edge} {settle/2} 1)
+xbsample sample sample_in vdd 0 sg13g2_buf_2
 vlatch latch 0 0
-xsampler vref hold sample vdd 0 sampler
+xsampler vin hold sample vdd 0 sampler
 xcomparator hold dac latch out vdd 0 comparator
 
 * CONTROLS
@@ -52,7 +63,7 @@ vc1_ref c1_ref_in 0 pwl(0 0
 + {start5} 0 {start5+edge} {ref5} {start5+precharge} {ref5} {start5+precharge+edge} 0
 + {start6} 0 {start6+edge} {ref6} {start6+precharge} {ref6} {start6+precharge+edge} 0
 + {start7} 0 {start7+edge} {ref7} {start7+precharge} {ref7} {start7+precharge+edge} 0)
-vc1_gnd c1_gnd_in 0 pwl(0 0
+vc1_gnd c1_gnd_in 0 pwl(0 {vdd} {settle} {vdd} {settle+edge} 0
 + {start0} 0 {start0+edge} {gnd0} {start0+precharge} {gnd0} {start0+precharge+edge} 0
 + {start1} 0 {start1+edge} {gnd1} {start1+precharge} {gnd1} {start1+precharge+edge} 0
 + {start2} 0 {start2+edge} {gnd2} {start2+precharge} {gnd2} {start2+precharge+edge} 0
@@ -62,7 +73,8 @@ vc1_gnd c1_gnd_in 0 pwl(0 0
 + {start6} 0 {start6+edge} {gnd6} {start6+precharge} {gnd6} {start6+precharge+edge} 0
 + {start7} 0 {start7+edge} {gnd7} {start7+precharge} {gnd7} {start7+precharge+edge} 0)
 vc2_ref c2_ref_in 0 pulse(0 {vdd*swap} {start0} {edge} {edge} {precharge-edge} 1)
-vc2_gnd c2_gnd_in 0 pulse(0 {vdd*(1-swap)} {start0} {edge} {edge} {precharge-edge} 1)
+vc2_gnd c2_gnd_in 0 pwl(0 {vdd} {settle} {vdd} {settle+edge} 0
++ {start0} 0 {start0+edge} {vdd*(1-swap)} {start0+precharge} {vdd*(1-swap)} {start0+precharge+edge} 0)
 vshare share_in 0 pulse(0 {vdd} {start0+precharge+skew} {edge} {edge} {sharing-skew-edge} {period})
 vcopy copy_in 0 0
 
@@ -72,6 +84,8 @@ xbc2_ref c2_ref c2_ref_in vdd 0 sg13g2_buf_2
 xbc2_gnd c2_gnd c2_gnd_in vdd 0 sg13g2_buf_2
 xbshare share share_in vdd 0 sg13g2_buf_2
 xbcopy copy copy_in vdd 0 sg13g2_buf_2
+vtie tie_in 0 {vdd}
+xbtie tie tie_in vdd 0 sg13g2_buf_1
 
 * TRIM CODE
 .param trim0={vdd*(floor(trim) - 2*floor(trim/2))}
@@ -132,9 +146,11 @@ while run < 6
   alterparam code = 128
   alterparam first = 7
   reset
-  tran 1n 235n
-  meas tran dac_end find v(dac) at=230n
-  meas tran vref_end find v(vref_source) at=230n
+  let stop = settle + 235n
+  tran 1n $&stop uic
+  let probe = settle + 230n
+  meas tran dac_end find v(dac) at=$&probe
+  meas tran vref_end find v(vref_source) at=$&probe
   let ratio_values[run] = dac_end
   let vref_value[0] = vref_end
   if swap = 1
@@ -157,9 +173,9 @@ while run < 8
   alterparam precharge = $&precharge
   alterparam sharing = $&sharing
   reset
-  let probe_time[0] = 8*(precharge + sharing + 50n) + 25n
+  let probe_time[0] = settle + 8*(precharge + sharing + 50n) + 25n
   let stop = probe_time[0] + 5n
-  tran 1n $&stop
+  tran 1n $&stop uic
   let probe = probe_time[0]
   meas tran dac_end find v(dac) at=$&probe
   let results[run] = dac_end

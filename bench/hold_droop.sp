@@ -27,9 +27,16 @@ vlatch_enable latch_enable 0 pulse({vdd} 0 0.11u {edge} {edge} 1u 10u)
 
 * INPUTS
 * Conversion 1 samples the far end, conversion 2 tracks the test input from there and holds it
-* with a still input, and in conversion 3 the input moves to the far end during the hold.
-vin_low in_low 0 pwl(0 {input_high} 5u {input_high} 5.1u {input_low} 22u {input_low} 22.1u {input_high})
-vin_high in_high 0 pwl(0 {input_low} 5u {input_low} 5.1u {input_high} 22u {input_high} 22.1u {input_low})
+* with a still input, and in conversion 3 the input moves to the far end during the hold. In
+* conversions 4 and 5 the input returns to the test level just before sampling and then ramps
+* towards mid scale across the hold, by ramp_small and ramp_large.
+.param ramp_small=30m ramp_large=100m
+vin_low in_low 0 pwl(0 {input_high} 5u {input_high} 5.1u {input_low} 22u {input_low} 22.1u {input_high}
++ 30.05u {input_high} 30.06u {input_low} 31.11u {input_low} 40.05u {input_low + ramp_small}
++ 40.06u {input_low} 41.11u {input_low} 50.05u {input_low + ramp_large})
+vin_high in_high 0 pwl(0 {input_low} 5u {input_low} 5.1u {input_high} 22u {input_high} 22.1u {input_low}
++ 30.05u {input_low} 30.06u {input_high} 31.11u {input_high} 40.05u {input_high - ramp_small}
++ 40.06u {input_high} 41.11u {input_high} 50.05u {input_high - ramp_large})
 rsource_low in_low vin_low 1k
 rsource_high in_high vin_high 1k
 
@@ -37,13 +44,14 @@ rsource_high in_high vin_high 1k
 xsample_low sample_low sample_in vdd_sampler vss sg13g2_buf_2
 xsampler_low vin_low hold_low sample_low vdd_sampler vss sampler
 
-xdac_low vref c1_low dac_low hold_low c1_ref_low c1_gnd_low c2_ref_low c2_gnd_low share_low copy_low vdd vss serial_dac
+xdac_low vref vin_low c1_low dac_low hold_low c1_ref_low c1_gnd_low c2_ref_low c2_gnd_low share_low copy_low tie_low vdd vss serial_dac
 xc1_ref_low c1_ref_low level_low vdd vss sg13g2_buf_2
 xc1_gnd_low c1_gnd_low level_high vdd vss sg13g2_buf_2
 xc2_ref_low c2_ref_low level_high vdd vss sg13g2_buf_2
 xc2_gnd_low c2_gnd_low level_low vdd vss sg13g2_buf_2
 xshare_low share_low level_low vdd vss sg13g2_buf_2
 xcopy_low copy_low level_low vdd vss sg13g2_buf_2
+xtie_low tie_low level_high vdd vss sg13g2_buf_1
 
 xlatch_low latch_low latch_clock latch_enable vdd vss sg13g2_and2_2
 xcomp_low hold_low dac_low latch_low out_low vdd vss comparator
@@ -53,20 +61,21 @@ xout_low out_low_load out_low vdd vss sg13g2_buf_2
 xsample_high sample_high sample_in vdd_sampler vss sg13g2_buf_2
 xsampler_high vin_high hold_high sample_high vdd_sampler vss sampler
 
-xdac_high vref c1_high dac_high hold_high c1_ref_high c1_gnd_high c2_ref_high c2_gnd_high share_high copy_high vdd vss serial_dac
+xdac_high vref vin_high c1_high dac_high hold_high c1_ref_high c1_gnd_high c2_ref_high c2_gnd_high share_high copy_high tie_high vdd vss serial_dac
 xc1_ref_high c1_ref_high level_low vdd vss sg13g2_buf_2
 xc1_gnd_high c1_gnd_high level_high vdd vss sg13g2_buf_2
 xc2_ref_high c2_ref_high level_low vdd vss sg13g2_buf_2
 xc2_gnd_high c2_gnd_high level_high vdd vss sg13g2_buf_2
 xshare_high share_high level_low vdd vss sg13g2_buf_2
 xcopy_high copy_high level_low vdd vss sg13g2_buf_2
+xtie_high tie_high level_high vdd vss sg13g2_buf_1
 
 xlatch_high latch_high latch_clock latch_enable vdd vss sg13g2_and2_2
 xcomp_high hold_high dac_high latch_high out_high vdd vss comparator
 xout_high out_high_load out_high vdd vss sg13g2_buf_2
 
-.tran 1n 30.1u
-.save v(hold_low) v(hold_high) i(vdd_sampler)
+.tran 1n 50.1u
+.save v(hold_low) v(hold_high) v(xsampler_low.gate) v(xsampler_high.gate) i(vdd_sampler)
 
 * TRACKING AND OFFSET
 * Tracking is read just before the switch opens, the offset at the first decision after it.
@@ -95,6 +104,28 @@ xout_high out_high_load out_high vdd vss sg13g2_buf_2
 .meas tran droop_moving_high_lsb param='(moving_last_high - moving_first_high)/lsb'
 .meas tran hold_droop_lsb param='max(abs(droop_still_low_lsb), abs(droop_still_high_lsb))'
 .meas tran droop_moving_lsb param='max(abs(droop_moving_low_lsb), abs(droop_moving_high_lsb))'
+
+* RAMPS
+.meas tran ramp_small_first_low find v(hold_low) at=31.145u
+.meas tran ramp_small_first_high find v(hold_high) at=31.145u
+.meas tran ramp_small_last_low find v(hold_low) at=40.045u
+.meas tran ramp_small_last_high find v(hold_high) at=40.045u
+.meas tran ramp_large_first_low find v(hold_low) at=41.145u
+.meas tran ramp_large_first_high find v(hold_high) at=41.145u
+.meas tran ramp_large_last_low find v(hold_low) at=50.045u
+.meas tran ramp_large_last_high find v(hold_high) at=50.045u
+.meas tran droop_ramp_small_low_lsb param='(ramp_small_last_low - ramp_small_first_low)/lsb'
+.meas tran droop_ramp_small_high_lsb param='(ramp_small_last_high - ramp_small_first_high)/lsb'
+.meas tran droop_ramp_large_low_lsb param='(ramp_large_last_low - ramp_large_first_low)/lsb'
+.meas tran droop_ramp_large_high_lsb param='(ramp_large_last_high - ramp_large_first_high)/lsb'
+.meas tran droop_ramp_30mv_lsb param='max(abs(droop_ramp_small_low_lsb), abs(droop_ramp_small_high_lsb))'
+.meas tran droop_ramp_100mv_lsb param='max(abs(droop_ramp_large_low_lsb), abs(droop_ramp_large_high_lsb))'
+
+* SWITCH GATE STRESS
+* The kit rates the lv gate at 1.6 V. The gate peaks while the high input is sampled.
+.meas tran gate_max_low max v(xsampler_low.gate)
+.meas tran gate_max_high max v(xsampler_high.gate)
+.meas tran sampler_gate_max_v param='max(gate_max_low, gate_max_high)'
 
 * SAMPLER SUPPLY
 * Two samplers and their clock buffers over one conversion.

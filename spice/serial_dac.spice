@@ -1,4 +1,4 @@
-.subckt serial_dac vref c1 dac hold c1_ref c1_gnd c2_ref c2_gnd share copy vdd vss
+.subckt serial_dac vref vin c1 dac hold c1_ref c1_gnd c2_ref c2_gnd share copy tie vdd vss
 
 * CAPACITORS
 xc1 c1 vss cap_cmim w=38.33u l=38.33u                                                                              ; smaller than C2 by its fixed load and 32 trim units, so mid code balances at typical
@@ -47,13 +47,18 @@ xmd_share_dac dac share_n dac vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.5
 xpd_share_dac dac share dac vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u              ; half-size dummy
 
 * COPY TO HOLD
-* Three short NMOS in series, because an off low-voltage NMOS with its gate on vss leaks far more
-* than the 40 pA that hold can take at fast_1p32V_85C, and the stack cuts that leakage. Copy only runs
-* near vref/2, where no PMOS would conduct, and its injection cancels in the mean of the two searches,
-* so it has no PMOS and no dummies.
-xm_copy_dac dac copy copy_dac_side vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u   ; 11 kOhm in all, 9 ns with Cs, settles within the 50 ns copy window
+* Three short NMOS in series, because one off lv NMOS with its gate on vss leaks far more than hold
+* can take at fast_1p32V_85C. Copy only runs near vref/2, where no PMOS would conduct, and its
+* injection cancels in the mean of the two searches, so it has no PMOS and no dummies.
+xm_copy_dac dac copy copy_dac_side vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u   ; 11 kOhm in all, about 30 ns with hold at slow_1p08V_m40C
 xm_copy_mid copy_dac_side copy copy_hold_side vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 xm_copy_hold copy_hold_side copy hold vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+
+* TIE TO VIN
+* After calibration copy_dac_side is held at vin, which hold sampled within the pedestal, so the two
+* off devices next to hold see almost no voltage. Tie stays low through calibration, because vin is
+* unrelated to dac there and would pull copy_dac_side away from it.
+xm_tie copy_dac_side tie vin vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 
 * WIRE LOADS
 xcw1 c1 vss cparasitic c=5f
@@ -63,7 +68,7 @@ xcw4 c1_gnd_n vss cparasitic c=1f
 xcw5 c2_ref_n vss cparasitic c=1f
 xcw6 c2_gnd_n vss cparasitic c=1f
 xcw7 share_n vss cparasitic c=1f
-xcw8 copy_dac_side vss cparasitic c=0.3f
+xcw8 copy_dac_side vss cparasitic c=0.5f                                                              ; stub to vin
 xcw9 copy_hold_side vss cparasitic c=0.3f
 
 .ends serial_dac
