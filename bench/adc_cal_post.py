@@ -1,13 +1,47 @@
 import os
 import sys
 
+import numpy as np
+
 import measure
 
 INPUTS_LSB = [12.25, 127.75, 243.75, 128.25]
 CONVERSION = 10e-6
 DATA = [f"data{bit}" for bit in range(7, -1, -1)]
 TRIM = [f"trim{bit}" for bit in range(5, -1, -1)]
-NAMES = ["clk", "rst_n", "cal_done", "valid"] + DATA + TRIM + ["i_vdd", "i_vref"]
+PRECHARGES = ["c1_ref_drive", "c1_gnd_drive", "c2_ref_drive", "c2_gnd_drive"]
+NAMES = ["clk", "rst_n", "cal_done", "valid"] + DATA + TRIM + ["i_vdd", "i_vref", "share_drive", "copy_drive"] + PRECHARGES
+SHORTEST_COPY = 40e-9  # a copy window is a whole clock period, so anything this short is a pulse
+
+
+def switch_margins(record, supply, after):
+    """Break-before-make margins of the switch drives, in ns, each the smallest over the run after a time.
+
+    Edges are taken at half the supply on the drive nodes in grisar_core."""
+    half = supply / 2
+
+    def edges(finder, names):
+        found = np.concatenate([finder(record["time"], record[name], half) for name in names])
+        return np.sort(found[found > after])
+
+    share_closes = edges(measure.rising_edges, ["share_drive"])
+    share_opens = edges(measure.falling_edges, ["share_drive"])
+    copy_opens = edges(measure.falling_edges, ["copy_drive"])
+    precharge_closes = edges(measure.rising_edges, PRECHARGES)
+    precharge_opens = edges(measure.falling_edges, PRECHARGES)
+    margins = {
+        "precharge_to_share": measure.gaps_from_last(precharge_opens, share_closes),
+        "copy_to_share": measure.gaps_to_next(copy_opens, share_opens),
+        "share_to_precharge": measure.gaps_to_next(share_opens, precharge_closes),
+    }
+    figures = {}
+    for name, gaps in margins.items():
+        if gaps.size == 0:
+            raise ValueError(f"no {name.replace('_', ' ')} edge pairs after {after:.4g} s")
+        figures[f"{name}_ns"] = float(gaps.min()) * 1e9
+    widths = measure.pulse_widths(record["time"], record["copy_drive"], half)
+    figures["copy_pulses"] = int(np.count_nonzero(widths < SHORTEST_COPY))
+    return figures
 
 
 def analyse(path, supply):
@@ -23,6 +57,7 @@ def analyse(path, supply):
         "cal_cycles": measure.cycles_between(time, record["clk"], release[0], done[0], supply),
         "trim_code": measure.word(time, [record[name] for name in TRIM], done[0] + 50e-9, supply),
     }
+    figures.update(switch_margins(record, supply, release[0]))
 
     codes = measure.codes_at_valid(time, [record[name] for name in DATA], record["valid"], supply, after=done[0])
     if len(codes) != len(INPUTS_LSB):

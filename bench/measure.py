@@ -98,3 +98,32 @@ def mean_value(time, signal, start, stop):
     grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
     values = np.interp(grid, time, signal)
     return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)) / (stop - start))
+
+
+def gaps_to_next(starts, stops):
+    """For every edge in starts, the time to the first edge in stops that follows it; a start with no
+    later stop is left out."""
+    starts = np.sort(np.asarray(starts, dtype=float))
+    stops = np.sort(np.asarray(stops, dtype=float))
+    following = np.searchsorted(stops, starts, side="right")
+    have = following < stops.size
+    return stops[following[have]] - starts[have]
+
+
+def gaps_from_last(stops, starts):
+    """For every edge in starts, the time since the last edge in stops before it; a start with no
+    earlier stop is left out."""
+    stops = np.sort(np.asarray(stops, dtype=float))
+    starts = np.sort(np.asarray(starts, dtype=float))
+    last = np.searchsorted(stops, starts, side="left") - 1
+    have = last >= 0
+    return starts[have] - stops[last[have]]
+
+
+def pulse_widths(time, signal, threshold):
+    """Width of every high pulse that both starts and ends inside the record."""
+    rises = rising_edges(time, signal, threshold)
+    falls = falling_edges(time, signal, threshold)
+    following = np.searchsorted(falls, rises, side="right")
+    have = following < falls.size
+    return falls[following[have]] - rises[have]

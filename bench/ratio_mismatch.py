@@ -16,7 +16,7 @@ def main():
         codes += [code for code in (result.code - 1, result.code + 1) if 0 <= code <= trim_search.TOP_CODE]
         return result, dict(zip(codes, bench.ratios(codes)))
 
-    result, ratios = trim_search.with_retry(header, netlist, folder, search_and_ratios)
+    (result, ratios), reruns = trim_search.with_retry(header, netlist, folder, search_and_ratios)
 
     with open(folder / "search.txt", "w") as summary:
         summary.write(f"first search {result.first}, second search {result.second}, trim code {result.code}\n")
@@ -25,6 +25,7 @@ def main():
     print(f"ratio_error_untrimmed_pct = {abs(ratios[trim_search.MID_CODE]):.6g}")
     print(f"ratio_error_trimmed_pct = {abs(ratios[result.code]):.6g}")
     print(f"trim_code = {result.code}")
+    print(f"time_step_reruns = {reruns}")
     if result.code - 1 in ratios:
         print(f"ratio_below_pct = {ratios[result.code - 1]:.6g}")
     if result.code + 1 in ratios:

@@ -4,16 +4,20 @@ import re
 import subprocess
 from pathlib import Path
 
+CORE = Path(__file__).resolve().parents[1] / "spice" / "grisar_core.spice"
+
 # SEQUENCER CONSTANTS
 PERIOD = 100e-9
 HALF = PERIOD / 2
-EDGE = 0.5e-9
-REGISTER_DELAY = 1e-9  # share, copy and trim follow the clock edge, after the gated precharge has fallen
+EDGE = 0.1e-9          # the edges of the full circuit's logic bridges
+OUTPUT_DELAY = 1e-9    # sequencer outputs change this long after the clock source rises, as through the bridges
+RESET_RELEASE = 50e-9  # the kit flip-flops come out of reset in the first cycle
 VOTE_LEAD = 2e-9       # the comparator is read this long before the edge that samples it
 READ_LEAD = 5e-9       # dac is read this long before the latch rises
 WAIT_CYCLES = 16
-FIRST_PASSES = 4
-LATER_PASSES = 2
+PASS_CYCLES = 3
+FIRST_PASSES = 3
+LATER_PASSES = 1
 GROUPS = 3
 GROUP_VOTES = 3
 VOTES = GROUPS * GROUP_VOTES
@@ -22,7 +26,11 @@ MID_CODE = 1 << (BITS - 1)
 TOP_CODE = (1 << BITS) - 1
 DECISIONS = 2 * BITS
 
-SIGNALS = ("c1_ref", "c1_gnd", "c2_ref", "c2_gnd", "share", "copy", "latch", "sample")
+# Switch levels as the sequencer decodes them for each cycle. It puts share and copy out one cycle
+# ahead (share_next, copy_next), and grisar_core registers them.
+LEVELS = ("sample", "c1_ref", "c1_gnd", "c2_ref", "c2_gnd", "share", "copy", "latch")
+OUTPUTS = ("sample", "c1_ref", "c1_gnd", "c2_ref", "c2_gnd", "share_next", "copy_next", "latch")
+AHEAD = {"share_next": "share", "copy_next": "copy"}
 TIME_STEP = 1e-9  # ngspice also takes it as the largest step
 
 
@@ -163,92 +171,96 @@ class RatioSlot:
 
 
 class Schedule:
-    """Switch windows in time, cycle by cycle as the sequencer drives them, with the clock high in the first half."""
+    """The sequencer's switch levels, cycle by cycle. Cycle k follows the k-th rising clock edge."""
 
     def __init__(self):
-        self.windows = {signal: [] for signal in SIGNALS}
-        self.cycle = 0
+        self.cycles = []
+
+    def add(self, **levels):
+        self.cycles.append({signal: int(levels.get(signal, 0)) for signal in LEVELS})
 
     def precharge(self, charged, reset):
-        start = self.cycle * PERIOD
-        self.windows[f"{charged}_ref"].append((start + HALF, start + PERIOD))
-        self.windows[f"{reset}_gnd"].append((start + HALF, start + PERIOD))
-        self.cycle += 1
+        self.add(**{f"{charged}_ref": 1, f"{reset}_gnd": 1})
 
     def share(self, copy):
-        start = self.cycle * PERIOD
-        self.windows["share"].append((start + REGISTER_DELAY, start + PERIOD + REGISTER_DELAY))
-        if copy:
-            self.windows["copy"].append((start + REGISTER_DELAY, start + HALF))
-        self.cycle += 1
+        self.add(share=1, copy=copy)
+
+    def copy_pass(self, first, second):
+        self.precharge(first, second)
+        self.share(copy=False)
+        self.share(copy=True)
 
     def latch(self):
-        start = self.cycle * PERIOD
-        self.windows["latch"].append((start + HALF, start + PERIOD))
-        self.cycle += 1
-        return start + PERIOD - VOTE_LEAD
+        """A latch cycle; gives the time at which its vote is read, just before the edge that samples it."""
+        self.add(latch=1)
+        return self.time - VOTE_LEAD
 
     def idle(self):
-        self.cycle += 1
+        self.add()
+
+    @property
+    def cycle(self):
+        return len(self.cycles)
 
     @property
     def time(self):
         return self.cycle * PERIOD
 
+    def outputs(self, cycle):
+        """The sequencer's output levels during a cycle."""
+        following = self.cycles[cycle + 1] if cycle + 1 < self.cycle else dict.fromkeys(LEVELS, 0)
+        return {signal: (following[AHEAD[signal]] if signal in AHEAD else self.cycles[cycle][signal]) for signal in OUTPUTS}
+
     def pwl(self, signal, high):
-        return pwl_points(self.windows[signal], high)
+        levels = [self.outputs(cycle)[signal] for cycle in range(self.cycle)]
+        return step_pwl([(cycle * PERIOD + OUTPUT_DELAY, level) for cycle, level in enumerate(levels)], high)
 
 
-def pwl_points(windows, high):
-    points, last = [(0.0, 0.0)], -1.0
-    for on, off in sorted(windows):
-        if on <= last or off <= on + EDGE:
-            raise ValueError(f"switch window {on:.4g}..{off:.4g} s overlaps the one before or is too short")
-        points += [(on, 0.0), (on + EDGE, high), (off, high), (off + EDGE, 0.0)]
-        last = off + EDGE
+def step_pwl(changes, high):
+    """PWL of a logic level for a list of (time, level) in time order; each change takes one edge, and a
+    level given at time 0 is the starting level."""
+    level, points = 0, [(0.0, 0.0)]
+    for time, new in changes:
+        if time == 0.0 and len(points) == 1:
+            level, points = new, [(0.0, high * new)]
+        elif new != level:
+            if time <= points[-1][0]:
+                raise ValueError(f"level change at {time:.4g} s comes before the last one has ended")
+            points += [(time, high * level), (time + EDGE, high * new)]
+            level = new
     return points
 
 
 def code_pwl(changes, bit, high):
     """PWL of one trim input for a list of (time, code), the first at time 0."""
-    level = high * (changes[0][1] >> bit & 1)
-    points = [(0.0, level)]
-    for time, code in changes[1:]:
-        new = high * (code >> bit & 1)
-        if new != level:
-            points += [(time, level), (time + EDGE, new)]
-            level = new
-    return points
+    return step_pwl([(time, code >> bit & 1) for time, code in changes], high)
 
 
 def pwl_text(points):
     return " ".join(f"{time:.12g} {value:.6g}" for time, value in points)
 
 
-def calibration_schedule():
-    """The sequencer's wait and calibration cycles, and the ratio slots that follow."""
+def calibration_schedule(order=None, ratio_slots=4):
+    """The sequencer's wait and calibration cycles, and the ratio slots that follow. order lists the
+    (search, bit) of each decision, by default both whole searches."""
     schedule = Schedule()
 
     # WAIT CYCLES
-    # The cycle after reset has every switch open; the odd ones share with copy, the even ones precharge.
+    # The cycle before the first edge has every switch open, then copy passes run on the mid code.
     schedule.idle()
-    for count in range(1, WAIT_CYCLES):
-        if count % 2:
-            schedule.share(copy=True)
-        else:
-            schedule.precharge("c1", "c2")
+    while schedule.cycle < WAIT_CYCLES:
+        schedule.copy_pass("c1", "c2")
 
     # SWAP TESTS
     decisions = []
-    for index in range(DECISIONS):
-        search, bit = divmod(index, BITS)
-        bit = BITS - 1 - bit
+    if order is None:
+        order = [(search, BITS - 1 - bit) for search in (0, 1) for bit in range(BITS)]
+    for search, bit in order:
         first, second = ("c2", "c1") if search else ("c1", "c2")
         votes_at = []
         for group in range(GROUPS):
             for _ in range(FIRST_PASSES if group == 0 else LATER_PASSES):
-                schedule.precharge(first, second)
-                schedule.share(copy=True)
+                schedule.copy_pass(first, second)
             schedule.precharge(second, first)
             schedule.share(copy=False)
             votes_at += [schedule.latch() for _ in range(GROUP_VOTES)]
@@ -256,7 +268,7 @@ def calibration_schedule():
 
     # RATIO SLOTS
     slots = []
-    for _ in range(4):
+    for _ in range(ratio_slots):
         start = schedule.time
         schedule.idle()
         reads = []
@@ -271,8 +283,8 @@ def calibration_schedule():
 
 # DECK
 def deck_text(header, netlist, schedule, vdd):
-    lines = ["* trim search on serial_dac and trim_array with the sampler and comparator on hold and dac",
-             f'.include "{header}"', f'.include "{netlist}"', "",
+    lines = ["* trim search on grisar_core, its switch levels driven as the sequencer drives them",
+             f'.include "{header}"', f'.include "{netlist}"', f'.include "{CORE}"', "",
              "* The floating capacitor nodes get 1 TOhm to ground so that the operating point converges",
              "* under every mismatch draw. That is below 0.5 pA on hold, against its 40 pA budget.",
              ".option rshunt=1e12", "",
@@ -280,24 +292,28 @@ def deck_text(header, netlist, schedule, vdd):
              "vdd vdd 0 {vdd}",
              "vref_source vref_in 0 {vref}",
              "rref vref_in vref 50",
-             "xcref vref 0 cap_cmim w=115u l=115u",
+             "* The reference source's own decoupling, outside the IP, as in adc_cal. The kit capacitor's",
+             "* 55 mOhm series resistor on this node collapsed the time step after a resume.",
+             "cref vref 0 20p",
              "vin_source vin_in 0 {vref/2}",
-             "rin vin_in vin 50", "",
-             "* BLOCKS",
-             "xdac vref c1 dac hold c1_ref c1_gnd c2_ref c2_gnd share copy vdd 0 serial_dac",
-             "xtrim c1 trim0 trim1 trim2 trim3 trim4 trim5 vdd 0 trim_array",
-             "xsampler vin hold sample vdd 0 sampler",
-             "xcomp hold dac latch out vdd 0 comparator",
-             "xcomp_load comp out vdd 0 sg13g2_buf_1", "",
-             "* CONTROLS"]
-    for signal in SIGNALS:
-        lines += [f"x{signal}_driver {signal} {signal}_in vdd 0 sg13g2_buf_2",
-                  f"v{signal} {signal}_in 0 pwl({pwl_text(schedule.pwl(signal, vdd))})"]
+             "rin vin_in vin 1k", "",
+             "* CLOCK AND RESET",
+             f"vclk_source clk_in 0 pulse(0 {{vdd}} 0 1n 1n {HALF * 1e9 - 1:g}n {PERIOD * 1e9:g}n)",
+             "rclk clk_in clk 50",
+             f"vrst_source rst_in 0 pwl(0 0 {RESET_RELEASE:g} 0 {RESET_RELEASE + 1e-9:g} {{vdd}})",
+             "rrst rst_in rst_n 1k", "",
+             "* CORE",
+             "xcore vin vref clk rst_n " + " ".join(OUTPUTS) + " " + " ".join(f"trim{bit}" for bit in range(BITS))
+             + " cal_done comp vdd 0 grisar_core",
+             "* Calibration runs with cal_done low, so the copy switch's tie stays off.",
+             "vcal_done cal_done 0 0", "",
+             "* SEQUENCER OUTPUTS"]
+    for signal in OUTPUTS:
+        lines.append(f"v{signal} {signal} 0 pwl({pwl_text(schedule.pwl(signal, vdd))})")
     lines += ["", "* TRIM CODE"]
     for bit in range(BITS):
-        lines += [f"xtrim{bit}_driver trim{bit} trim{bit}_in vdd 0 sg13g2_buf_1",
-                  f"vtrim{bit} trim{bit}_in 0 pwl({pwl_text(code_pwl([(0.0, MID_CODE)], bit, vdd))})"]
-    lines += ["", ".save v(out) v(dac) v(hold)", ".end", ""]
+        lines.append(f"vtrim{bit} trim{bit} 0 pwl({pwl_text(code_pwl([(0.0, MID_CODE)], bit, vdd))})")
+    lines += ["", ".save v(comp) v(xcore.dac) v(xcore.hold)", ".end", ""]
     return "\n".join(wrap(line) for line in lines)
 
 
@@ -371,13 +387,13 @@ class SearchResult:
 class TrimBench:
     """The calibration as one transient, paused at the end of every decision to read the votes and load the next code."""
 
-    def __init__(self, header, netlist, folder, time_step=TIME_STEP):
+    def __init__(self, header, netlist, folder, time_step=TIME_STEP, order=None, ratio_slots=4):
         self.time_step = time_step
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         header_text = Path(header).read_text()
         self.vdd = corner_parameter(header_text, "vdd")
-        self.schedule, self.decisions, self.slots = calibration_schedule()
+        self.schedule, self.decisions, self.slots = calibration_schedule(order, ratio_slots)
         deck = self.folder / "trim_search.sp"
         deck.write_text(deck_text(Path(header).resolve(), Path(netlist).resolve(), self.schedule, self.vdd))
         self.changes = [(0.0, MID_CODE)]
@@ -393,7 +409,7 @@ class TrimBench:
 
     def load_code(self, time, code):
         check_code(code)
-        time += REGISTER_DELAY
+        time += OUTPUT_DELAY
         if time < self.changes[-1][0] - EDGE:
             raise ValueError(f"trim code loaded at {time:.4g} s, before the last change")
         if time <= self.changes[-1][0] + EDGE:
@@ -403,7 +419,9 @@ class TrimBench:
 
     def run_to(self, time):
         self.session.send(f"stop when time > {time:.12g}")
-        text = self.session.send("resume" if self.started else f"tran {self.time_step:g} {self.schedule.time:.12g}")
+        # The transient starts from zero, as the full circuit does, because the operating point of grisar_core
+        # fails at slow_1p08V_m40C. Reset and the 16 wait cycles settle every node before the first decision.
+        text = self.session.send("resume" if self.started else f"tran {self.time_step:g} {self.schedule.time:.12g} uic")
         self.started = True
         stops = STOP_LINE.findall(text)
         if not stops:
@@ -414,9 +432,9 @@ class TrimBench:
         stepper = CodeStepper()
         for decision in self.decisions:
             self.run_to(decision.end - VOTE_LEAD / 2)
-            probes = {f"vote{index}": ("out", time) for index, time in enumerate(decision.votes_at)}
-            probes["hold_last"] = ("hold", decision.votes_at[-1])
-            probes["dac_last"] = ("dac", decision.votes_at[-1])
+            probes = {f"vote{index}": ("comp", time) for index, time in enumerate(decision.votes_at)}
+            probes["hold_last"] = ("xcore.hold", decision.votes_at[-1])
+            probes["dac_last"] = ("xcore.dac", decision.votes_at[-1])
             values = self.session.measure(probes)
             votes = [int(values[f"vote{index}"] > self.vdd / 2) for index in range(VOTES)]
             tested = stepper.code
@@ -435,8 +453,8 @@ class TrimBench:
         self.run_to(self.schedule.time - PERIOD / 4)
         probes = {}
         for index, slot in enumerate(self.slots[:len(codes)]):
-            probes[f"shared_c1_{index}"] = ("dac", slot.read_c1)
-            probes[f"shared_c2_{index}"] = ("dac", slot.read_c2)
+            probes[f"shared_c1_{index}"] = ("xcore.dac", slot.read_c1)
+            probes[f"shared_c2_{index}"] = ("xcore.dac", slot.read_c2)
         values = self.session.measure(probes)
         ratios = [ratio_pct(values[f"shared_c1_{index}"], values[f"shared_c2_{index}"]) for index in range(len(codes))]
         with open(self.folder / "ratios.csv", "w") as table:
@@ -452,12 +470,12 @@ class TrimBench:
                 table.write(f"{search},{bit},{code},{high},{difference:.6e},{loaded}\n")
 
 
-def with_retry(header, netlist, folder, work):
-    """work(bench) on a TrimBench. A session that stops on a collapsed time step is run once more with half
-    the step. Some mismatch draws at slow_1p08V_m40C stop so at vref, and the draw is the same in the rerun."""
+def with_retry(header, netlist, folder, work, **options):
+    """work(bench) on a TrimBench, and the count of reruns (0 or 1). A session that stops on a collapsed time
+    step is run once more with half the step, and never more. The draw is the same in the rerun."""
     try:
-        with TrimBench(header, netlist, folder) as bench:
-            return work(bench)
+        with TrimBench(header, netlist, folder, **options) as bench:
+            return work(bench), 0
     except SearchError as error:
         if "imestep too small" not in str(error):
             raise
@@ -465,13 +483,14 @@ def with_retry(header, netlist, folder, work):
         log.rename(log.with_name("trim_search_first.log"))
         with open(Path(folder) / "rerun.txt", "w") as note:
             note.write(f"rerun with a time step of {TIME_STEP / 2:g} s after: {error}\n")
-        with TrimBench(header, netlist, folder, time_step=TIME_STEP / 2) as bench:
-            return work(bench)
+        with TrimBench(header, netlist, folder, time_step=TIME_STEP / 2, **options) as bench:
+            return work(bench), 1
 
 
 def find_code(header, netlist, folder):
-    """The trim code that the sequencer's calibration finds on the blocks, and its two search results.
+    """The trim code that the sequencer's calibration finds on grisar_core with its two search results, and
+    the count of reruns.
 
-    The netlist must hold sg13g2_buf_1 and sg13g2_buf_2 beside the four blocks, so a bench lists them in its cell.
+    The netlist must hold grisar_core's kit cells beside the four blocks, so a bench lists them in its cell.
     """
     return with_retry(header, netlist, folder, lambda bench: bench.search())

@@ -12,7 +12,7 @@ def main():
     supply = float(os.environ["SIGNOFF_VDD"])
 
     # TRIM SEARCH ON THE BLOCKS
-    result = trim_search.find_code(header, netlist, folder)
+    result, reruns = trim_search.find_code(header, netlist, folder)
 
     # WHOLE CIRCUIT WITH THE CODE LOADED
     figures = full_circuit.convert_loaded(result.code, header, netlist, str(folder), supply)
@@ -20,6 +20,7 @@ def main():
         raise ValueError(f"trim pins read {figures['trim_code']} but {result.code} was loaded")
 
     print(f"trim_code = {result.code}")
+    print(f"time_step_reruns = {reruns}")
     for number in range(1, 5):
         print(f"code_{number} = {figures[f'code_{number}']}")
     print(f"code_error_lsb = {figures['code_error_lsb']:.4f}")
@@ -28,5 +29,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (trim_search.SearchError, ValueError, KeyError, OSError, RuntimeError) as error:
+    except (ValueError, KeyError, OSError, RuntimeError) as error:
         sys.exit(f"trimmed: {error}")

@@ -109,3 +109,156 @@ Second review
        and 2), within 388 cycles.
      - adc_cal (row cal_cycles), 388 cycles at every corner. The model with kT/C noise is not
        built yet, and neither is the rebudget at three sigma.
+
+Review of the changed copy pass, switch timing and copy switch
+--------------------------------------------------------------
+
+Three changes of the plan answer findings C1, C5, C10 and R4 of the review of the first circuit: a copy
+pass of one precharge and two share cycles with copy closed only in the middle 100 ns (passes 3, 1
+and 1, 376 cycles), share and copy put out one cycle ahead by the sequencer and registered on kit
+flip-flops in grisar_core (copy on the falling edge), and a T copy switch whose inner node is tied to
+vin, which adds the ports vin and tie to serial_dac. Before any of them was simulated, a reviewer who
+had no part in the plan read only the specification and the changed plan and worked cases through
+it by hand calculation. Its figures for leakage come from a subthreshold model scaled to the plan's
+50 pA, not from the kit models. The reviewer's brief carried the house style as an unexpanded shell
+command, so the style paragraph did not reach it; the findings were rewritten here in the project's
+terms.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 28 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - D1
+     - moderate
+     - The plan called copy_next "one cycle ahead" like share_next. If copy_next rose one cycle
+       before the first share cycle, the falling-edge flip-flop would close copy together with a
+       precharge, hold would follow the precharge level, and both searches would end at one end
+       of the trim range (about 2.8% of ratio).
+     - copy_next is the level that the copy flip-flop takes at the falling edge of the cycle in
+       which it is put out, so it is high in the first share cycle only. The sequencer decodes copy
+       in the second share cycle and puts it out one cycle ahead, which gives exactly that.
+     - The cycle-by-cycle comparison of the RTL and the trim search (tests/test_sequencer_schedule.py),
+       swap_test (row swap_test_error), adc_cal (convert_typ, cal_cycles) and the margin rows.
+   * - D2
+     - moderate
+     - With the tie on the hold side of the stack, an input that moves during a conversion puts
+       its movement across one off NMOS next to hold. A near-full-scale sine of 20 kHz droops hold
+       by about 0.6 LSB at fast_1p32V_85C (estimate), against 0.2 LSB.
+     - The tie sits between the dac-side device and the middle device, so hold always sees two off
+       devices in series to vin.
+     - hold_droop prints the droop with vin ramping by 30 mV and 100 mV across one hold.
+   * - D3
+     - low
+     - A vin that differs between the two searches (a multiplexed sensor input) leaves a different
+       charge from the tie node on hold in each search, about 0.056% of ratio in the mean.
+     - The tie is driven by cal_done through a kit buffer, so it is off during calibration, and
+       calibration sees the plain three-device stack. Copy never closes after calibration, so the
+       tie and the stack are never on together.
+     - ratio_mismatch and swap_test run with the tie off, as calibration does.
+
+The reviewer found no fault in the cycle count (376 of 400, 24 cycles to spare), in the residual
+r^k of the passes (at most 9 uV, 0.004% of ratio), in the settling of dac and hold within the copy
+window at slow_1p08V_m40C, in the cancellation of the injection when copy and share open, with a
+still input in the leakage onto hold, or in the reset. It did not check the rising-edge margin
+between the flip-flop's clock-to-output delay and the nor2b gate, the hold time of the share
+flip-flop against the sequencer's outputs, the sampler's own off switch, noise or power. The first
+of these is measured by adc_cal at every corner (row precharge_to_share).
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was reviewed by reading its netlists, benches and logic, by a clean-clone
+run of the sign-off configuration and by scratch runs of the blocks at fixed codes. The table keeps
+each finding with what was done about it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 28 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - C1
+     - serious
+     - Copy closed together with share, so hold followed dac across the share step from 0 in one
+       search and from vref in the other. At slow_1p08V_m40C that left -1125 uV in the swap-test
+       term and a trimmed ratio of 0.49% to 0.63%.
+     - Two share cycles a pass, copy closed only from the middle of the first to the middle of the
+       second, passes 3, 1 and 1 (376 cycles). See the note on copy settling.
+     - swap_test (row swap_test_error, at most 45 uV) and ratio_mismatch (row ratio_trimmed) at
+       every corner.
+   * - C2
+     - serious
+     - comparator_noise left the StrongARM latch out.
+     - The latch's input-referred noise, estimated from .noise at the start of evaluation, is added
+       in quadrature. The comparator was revised to keep the total below 150 uV.
+     - comparator_noise prints the preamplifier part, the latch part and the total (row
+       comparator_noise).
+   * - C3
+     - moderate
+     - comparator_decision had no row, and its failure count took the set-reset latch's old state
+       as a decision.
+     - A decision counts only when exactly one of set and reset is high on the expected side.
+     - Rows comparator_decisions and comparator_decision_time at every corner.
+   * - C4
+     - moderate
+     - The measurements written in decks had no known-answer test.
+     - Known-answer runs of comparator_cap and comparator_noise on kit devices, and ngspice-only
+       tests of the three comparator decks' arithmetic. comparator_cap now leaves hold floating on
+       Cs, which changed its figure by under 0.0001 fF.
+     - Rows comparator_known_cap, comparator_known_noise, comparator_known_load_noise and
+       tests/test_comparator_benches.py. The arithmetic of dac_reload has no known-answer test yet,
+       and is on the pending list.
+   * - C5
+     - moderate
+     - Break-before-make at the rising edge rested on a fixed bridge delay.
+     - Share is registered on a kit flip-flop at the rising edge and delayed by a kit delay cell,
+       copy on a kit flip-flop at the falling edge. The precharges and latch stay gated by the clock.
+     - adc_cal rows margin_precharge_to_share, margin_copy_to_share and margin_share_to_precharge
+       at every corner.
+   * - C6
+     - moderate
+     - Some mismatch draws at slow_1p08V_m40C stopped on a collapsed time step at vref.
+     - The bench's vref decoupling, outside the IP, is an ideal capacitor, and a draw is rerun once
+       at half the step, never more. See the note on the time-step collapse.
+     - ratio_mismatch and trimmed print time_step_reruns beside their figures.
+   * - C7
+     - moderate
+     - dac_reload reached its operating point only through ngspice's transient fallback.
+     - dac_reload starts every transient from zero and settles for 6 us with C1 and C2 in reset
+       before the first slot. See the note on the dac_reload start.
+     - dac_reload (rows reload_injection and dac_settling).
+   * - C8
+     - low
+     - trim_load and trim_in are sampled at the end of the wait and held until the next reset, which
+       no document said. The sampler's boost comment overstated its ratio. The highest switch gate
+       was 1.50 V at fast_1p32V_85C against the kit's 1.6 V.
+     - The README says when the pins are sampled and that a tie of the two searches rounds up. The
+       sampler's comment and wire loads were corrected.
+     - hold_droop prints sampler_gate_max_v, and the crossings run it.
+   * - C9
+     - moderate
+     - The trim search rebuilt the sequencer's schedule in Python with no test against the RTL.
+     - A test drives the RTL in Icarus and the Python schedule with the same comparator decisions.
+     - tests/test_sequencer_schedule.py compares every switch level, the trim code and cal_done,
+       cycle by cycle, for three seeded vote patterns and both uniform ones.
+   * - C10
+     - serious
+     - copy_drive, the AND of the copy level and the clock, closed again for about 1.3 ns at every
+       rising edge that ended a copy share, and opened together with share.
+     - Copy comes from a falling-edge kit flip-flop with no clock gate. The trim search drives
+       grisar_core itself, so it sees the same cells.
+     - adc_cal row copy_pulses (none) and margin_copy_to_share at every corner.
+   * - C11
+     - serious
+     - grisar_core holds kit cells beside the four blocks, so a drawn core of the blocks alone
+       cannot match it in LVS.
+     - Not done yet. It comes with the drawn core.
+     - Pending (extracted_core).

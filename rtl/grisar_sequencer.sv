@@ -3,8 +3,8 @@
 
 module grisar_sequencer #(
     parameter int WAIT_CYCLES = 16,
-    parameter int FIRST_PASSES = 4,   // copy passes of a decision's first vote group
-    parameter int LATER_PASSES = 2,   // Cs already holds nearly the same voltage
+    parameter int FIRST_PASSES = 3,   // copy passes of a decision's first vote group
+    parameter int LATER_PASSES = 1,   // Cs already holds nearly the same voltage
     parameter int GROUPS = 3,
     parameter int GROUP_VOTES = 3
 ) (
@@ -18,8 +18,8 @@ module grisar_sequencer #(
     output logic       c1_gnd,
     output logic       c2_ref,
     output logic       c2_gnd,
-    output logic       share,
-    output logic       copy,
+    output logic       share_next,    // share and copy are put out one cycle ahead, for the
+    output logic       copy_next,     // kit flip-flops in grisar_core
     output logic       latch,
     output logic [5:0] trim,
     output logic       cal_done,
@@ -51,15 +51,23 @@ module grisar_sequencer #(
   logic       valid_next, cal_done_next;
 
   // Decoded switch levels for the next cycle. grisar_core gates the precharges and latch with the
-  // clock's low half and copy with its high half, so a level here spans one whole cycle.
+  // clock's low half, registers share on the rising edge and copy on the falling edge.
   logic sample_d, c1_ref_d, c1_gnd_d, c2_ref_d, c2_gnd_d, share_d, copy_d, latch_d;
+
+  // A copy pass is one precharge cycle and two share cycles. Copy is decoded in the second share
+  // cycle, and its falling-edge register closes it half a cycle earlier, once dac has settled.
+  localparam int PASS_CYCLES = 3;
 
   function automatic logic [3:0] passes(input logic [1:0] g);
     return (g == 2'd0) ? 4'(FIRST_PASSES) : 4'(LATER_PASSES);
   endfunction
 
   function automatic logic [3:0] group_length(input logic [1:0] g);
-    return 4'(2 * passes(g) + 2 + GROUP_VOTES);
+    return 4'(PASS_CYCLES * passes(g) + 2 + GROUP_VOTES);
+  endfunction
+
+  function automatic logic [1:0] pass_phase(input logic [8:0] cycle);
+    return 2'(cycle % PASS_CYCLES);
   endfunction
 
   logic [3:0] group_steps;
@@ -177,6 +185,7 @@ module grisar_sequencer #(
   // SWITCH DECODE
   logic [3:0] decode_step;
   logic [3:0] decode_passes;
+  logic [1:0] phase;
   logic       first_ref, second_ref;
   logic [2:0] bit_position;
   logic       bit_value;
@@ -192,6 +201,7 @@ module grisar_sequencer #(
     latch_d = 1'b0;
     decode_step = step_next;
     decode_passes = passes(group_next);
+    phase = 2'd0;
     first_ref = 1'b0;
     second_ref = 1'b0;
     bit_position = trial_next + 3'(trial_step_next >> 1);
@@ -200,19 +210,23 @@ module grisar_sequencer #(
     case (mode_next)
       // Copy passes on code 32 while the bias settles, so that Cs already holds the first result.
       WAITING: begin
-        first_ref = !count_next[0];
-        share_d = count_next[0];
-        copy_d = count_next[0];
+        if (count_next != '0) begin
+          phase = pass_phase(count_next - 9'd1);
+          first_ref = (phase == 2'd0);
+          share_d = (phase != 2'd0);
+          copy_d = (phase == 2'd2);
+        end
       end
 
       CALIBRATING: begin
-        if (decode_step < 2 * decode_passes) begin
-          first_ref = !decode_step[0];
-          share_d = decode_step[0];
-          copy_d = decode_step[0];
-        end else if (decode_step < 2 * decode_passes + 2) begin
-          second_ref = !decode_step[0];
-          share_d = decode_step[0];
+        if (decode_step < PASS_CYCLES * decode_passes) begin
+          phase = pass_phase(9'(decode_step));
+          first_ref = (phase == 2'd0);
+          share_d = (phase != 2'd0);
+          copy_d = (phase == 2'd2);
+        end else if (decode_step < PASS_CYCLES * decode_passes + 2) begin
+          second_ref = (decode_step == PASS_CYCLES * decode_passes);
+          share_d = !second_ref;
         end else begin
           latch_d = 1'b1;
         end
@@ -275,8 +289,6 @@ module grisar_sequencer #(
       c1_gnd <= 1'b0;
       c2_ref <= 1'b0;
       c2_gnd <= 1'b0;
-      share <= 1'b0;
-      copy <= 1'b0;
       latch <= 1'b0;
     end else begin
       mode <= mode_next;
@@ -299,12 +311,12 @@ module grisar_sequencer #(
       c1_gnd <= c1_gnd_d;
       c2_ref <= c2_ref_d;
       c2_gnd <= c2_gnd_d;
-      share <= share_d;
-      copy <= copy_d;
       latch <= latch_d;
     end
   end
 
   assign trim = code;
+  assign share_next = share_d;
+  assign copy_next = copy_d;
 
 endmodule

@@ -112,3 +112,35 @@ def test_garbled_wrdata_fails(tmp_path):
 def test_missing_wrdata_fails(tmp_path):
     with pytest.raises(OSError):
         measure.read_wrdata(tmp_path / "absent.txt", ["v"])
+
+
+# SWITCH MARGINS
+def test_gap_to_next_edge():
+    gaps = measure.gaps_to_next([10e-9, 110e-9], [60e-9, 100e-9, 160e-9])
+    assert gaps * 1e9 == pytest.approx([50, 50])
+    gaps = measure.gaps_to_next([10e-9, 110e-9], [160e-9, 60e-9])
+    assert gaps * 1e9 == pytest.approx([50, 50])
+
+
+def test_gap_to_next_leaves_out_a_start_without_stop():
+    assert measure.gaps_to_next([10e-9, 200e-9], [60e-9]) * 1e9 == pytest.approx([50])
+    assert measure.gaps_to_next([10e-9], []).size == 0
+
+
+def test_gap_from_last_edge():
+    gaps = measure.gaps_from_last([100e-9, 200e-9], [100.4e-9, 300e-9])
+    assert gaps * 1e9 == pytest.approx([0.4, 100])
+    gaps = measure.gaps_from_last([200e-9, 100e-9], [300e-9, 100.4e-9])
+    assert gaps * 1e9 == pytest.approx([0.4, 100])
+
+
+def test_gap_from_last_edge_is_negative_never():
+    assert measure.gaps_from_last([100e-9], [99e-9]).size == 0
+
+
+def test_pulse_widths_find_a_short_pulse():
+    time = np.arange(0, 400e-9, 0.1e-9)
+    signal = np.where((time > 50e-9) & (time < 150e-9), 1.2, 0.0)
+    signal = np.where((time > 250e-9) & (time < 251.3e-9), 1.2, signal)
+    widths = measure.pulse_widths(time, signal, 0.6)
+    assert sorted(widths * 1e9) == pytest.approx([1.3, 100], abs=0.15)

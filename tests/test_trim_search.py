@@ -107,17 +107,29 @@ def test_ratio_sign_and_scale():
 # SCHEDULE
 def test_calibration_takes_the_sequencer_cycles():
     schedule, decisions, slots = ts.calibration_schedule()
-    assert decisions[0].end == pytest.approx((16 + 31) * ts.PERIOD)
-    assert decisions[-1].end == pytest.approx(388 * ts.PERIOD)
+    assert decisions[0].end == pytest.approx((16 + 30) * ts.PERIOD)
+    assert decisions[-1].end == pytest.approx(376 * ts.PERIOD)
     assert [(one.search, one.bit) for one in decisions[5:7]] == [(0, 0), (1, 5)]
     assert all(len(one.votes_at) == 9 for one in decisions)
-    assert len(schedule.windows["copy"]) == 8 + 12 * 8
+    assert sum(cycle["copy"] for cycle in schedule.cycles) == 5 + 12 * 5
     assert slots[0].start == pytest.approx(decisions[-1].end)
 
 
-def test_switch_windows_must_not_overlap():
+def test_share_and_copy_are_put_out_one_cycle_ahead():
+    schedule = ts.Schedule()
+    schedule.copy_pass("c1", "c2")
+    schedule.latch()
+    assert [schedule.outputs(cycle)["share_next"] for cycle in range(4)] == [1, 1, 0, 0]
+    assert [schedule.outputs(cycle)["copy_next"] for cycle in range(4)] == [0, 1, 0, 0]
+    assert [schedule.outputs(cycle)["c1_ref"] for cycle in range(4)] == [1, 0, 0, 0]
+    assert [schedule.outputs(cycle)["latch"] for cycle in range(4)] == [0, 0, 0, 1]
+
+
+def test_level_changes_must_not_overlap():
     with pytest.raises(ValueError):
-        ts.pwl_points([(0, 10e-9), (5e-9, 20e-9)], 1.2)
+        ts.step_pwl([(1e-9, 1), (1e-9 + ts.EDGE / 2, 0)], 1.2)
+    with pytest.raises(ValueError):
+        ts.step_pwl([(2e-9, 1), (1e-9, 0)], 1.2)
 
 
 def test_code_pwl_follows_the_bit():
@@ -159,3 +171,25 @@ def test_corner_parameter():
     assert ts.corner_parameter(header, "vdd") == 1.08
     with pytest.raises(ts.SearchError):
         ts.corner_parameter(header, "vss")
+
+
+# SWAP TEST
+def test_swap_error_is_zero_for_a_clean_exchange():
+    import swap_test
+    # V1 - V2 = 300 uV, offset of 1 mV on both inputs' difference
+    assert swap_test.swap_error(1.3e-3, 0.7e-3, 0.2253, 0.2250) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_swap_error_sign_and_scale():
+    import swap_test
+    assert swap_test.swap_error(1.3e-3 + 100e-6, 0.7e-3, 0.2253, 0.2250) == pytest.approx(50e-6)
+    assert swap_test.swap_error(1.3e-3, 0.7e-3 + 100e-6, 0.2253, 0.2250) == pytest.approx(-50e-6)
+    assert swap_test.swap_error(1.3e-3, 0.7e-3, 0.2250, 0.2253) == pytest.approx(600e-6)
+
+
+def test_swap_schedule_has_one_decision_each_way():
+    import swap_test
+    _, decisions, slots = ts.calibration_schedule(swap_test.ORDER, ratio_slots=1)
+    assert [(one.search, one.bit) for one in decisions] == [(0, 5), (1, 5)]
+    assert decisions[-1].end == pytest.approx((16 + 60) * ts.PERIOD)
+    assert len(slots) == 1

@@ -43,9 +43,31 @@ share closes remain open, and the residual is watched through ratio_trimmed.
 ## Slow corner
 
 The CI run of the sign-off configuration put the trimmed ratio at slow_1p08V_m40C at 0.49% to 0.63%
-over six mismatch samples (two more stopped on a collapsed time step), although the ratio at the mid
-code was within 0.07%. The search ends five to seven codes high there, so the swap test itself is
-biased at that corner. One attempt tripled the follower current (13 uA, 144/4 current sources), on the
-guess that the dac follower slews too slowly into the preamplifier's gate at slow. Four samples of
-ratio_mismatch at slow_1p08V_m40C then gave 0.39% to 0.51%, so slew is not the main cause, and the
-change was not kept. The cause is still open, and ratio_trimmed is on the pending list.
+over eight mismatch samples, although the ratio at the mid code was within 0.07%. Tripling the
+follower current, on the guess that the dac follower slewed too slowly, left 0.39% to 0.51%, so it was
+not kept.
+
+The cause was the copy window itself. Copy closed together with share, so hold followed dac across
+the whole share step, from 0 in the first search and from vref in the second. At the slow corner the
+copy stack settles with a time constant of 28 to 31 ns, and the 49 ns window left hold 1471 uV off dac
+in the first search and 784 uV in the second at code 32. The stack conducts harder when dac starts
+from 0, so the two errors differ, and their difference does not cancel in the mean. It put -1125 uV
+into the swap-test term, -0.50% of ratio.
+
+We changed the copy pass to one precharge cycle and two share cycles. Copy is registered on the
+falling clock edge and closes half a cycle into the first share cycle, once dac has settled, and
+opens half a cycle before share. Hold then starts from the previous pass's voltage, a fraction of a
+millivolt away, and has 100 ns to settle. The passes went from 4, 2 and 2 to 3, 1 and 1 a decision,
+which keeps calibration at 376 cycles.
+
+| Run (schematic, slow_1p08V_m40C) | Swap-test error | Trimmed ratio |
+|---|---|---|
+| first copy window, code 32 | -1125 uV | 0.49% to 0.63% |
+| two-cycle share, copy in the middle (swap_test, nominal) | +16 uV | |
+| the same, ratio_mismatch samples 2 to 5 | | 0.010% to 0.021% |
+
+The swap-test error row (swap_test_error, at most 45 uV, the 0.02% of ratio that the budget leaves
+for injection after the exchange) now holds the error at every corner. The swap_test figure is from
+`signoff sim signoff/grisar.toml swap_test --corner slow_1p08V_m40C --samples 0`, and the samples are
+from `signoff sim signoff/grisar.toml ratio_mismatch --corner slow_1p08V_m40C`, both on the working
+tree that became the commit after 8bb91a4.

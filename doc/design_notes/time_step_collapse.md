@@ -1,0 +1,27 @@
+# Trim search stopped on a collapsed time step at vref
+
+Some mismatch samples of ratio_mismatch at slow_1p08V_m40C stopped in the trim-search session with
+"Timestep too small ... trouble with node vref". After the change of the copy pass, samples 1, 2 and
+7 of eight stopped so, and sample 1 stopped again when it was rerun at half the step.
+
+The session pauses at the end of every decision, loads the next trim code and resumes. A straight
+transient of sample 1 to 23 us, with the same seed, deck and trim inputs, ran through, so the
+circuit alone does not collapse the step. Feeding the session's own commands back into ngspice
+reproduced the stop at 22.45 us. The same replay with an ideal 20 pF capacitor in place of the
+bench's 115 x 115 um cap_cmim on vref ran through. The kit capacitor has a 55 mOhm series resistor,
+which gives vref a time constant of about 1 ps behind its 50 Ohm source, and after a resume the
+step control of that internal node fails.
+
+That capacitor is the decoupling of the bench's reference source, outside the IP, so the trim search
+and adc_cal now decouple vref with an ideal 20 pF. The IP's own capacitors stay the kit's. The
+session still reruns a draw once at half the step if it collapses, never more, and ratio_mismatch
+and trimmed print the count as time_step_reruns beside their figures.
+
+With the ideal capacitor, samples 1 and 2 at slow_1p08V_m40C ran through at the nominal step
+(time_step_reruns = 0, trimmed ratio 0.0006% and 0.035%). The capacitor is not the whole cause,
+though. In the eight samples at typ_1p20V_27C that followed, sample 7 still stopped once with the
+same message at 7.25 us, at a falling clock edge inside a share cycle, and ran through at half the
+step. We have not found what else collapses the step there, so the bounded rerun stays.
+
+The replays were run by hand with ngspice in a scratch folder, from the run folder of
+`signoff sim signoff/grisar.toml ratio_mismatch --corner slow_1p08V_m40C`.
