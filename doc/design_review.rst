@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before design work began, by reading it against the specification and working
 concrete cases through it. A second review of the plan followed, also by reading. The table keeps each
-finding that held, its fix and the run that covers it. Figures are from the schematic, from the run of
-``signoff run signoff/grisar.toml`` that ``.ci/run`` made on a clean clone of commit edd993f.
+finding that held, its fix and the run that covers it. Figures are from the schematic, from the
+``signoff sim`` runs named in the README's results, unless a row says otherwise.
 
 First review
 ------------
@@ -36,22 +36,23 @@ First review
      - The ratio after trim was taken from the voltages that the search balances.
      - The ratio is V1/V2 - 1 on dac with copy open, one share out of each capacitor.
      - ratio_mismatch prints it at the mid code, at the found code and at the codes either side.
-       After trim 0.05% to 0.16% at typ_1p20V_27C and 0.49% to 0.63% at slow_1p08V_m40C, so
-       ratio_trimmed is missed and pending (see the note on copy settling).
+       The first circuit gave 0.49% to 0.63% after trim at slow_1p08V_m40C (see the note on copy
+       settling). After the fix of C1, at most 0.061% at typ, 0.035% at slow and 0.090% at fast.
    * - R4
      - serious
      - A long-channel switch leaks about 7 nA onto hold at fast_1p32V_85C.
      - Only short-channel devices touch hold, and the comparator inputs are exchanged by exchanging
        the capacitor roles.
      - hold_droop with the sampler, the serial DAC and the comparator on hold (row hold_droop).
-       0.07 LSB at typ, 0.09 at slow, 0.36 at fast_1p32V_85C, missed and pending. Short-channel
-       switches alone do not keep the leakage below 40 pA at 85 C (see the note on copy leakage).
+       Short-channel switches alone left 0.36 LSB at fast_1p32V_85C. With the copy switch's inner
+       node tied to vin after calibration, 0.059 LSB at typ, 0.081 at slow and 0.087 at fast (see the
+       note on copy leakage).
    * - R5
      - serious
      - The dac-side input device changes the dac capacitance by 25 fF with the sign of the input.
      - Source followers keep the dac capacitance constant within 1 fF.
-     - comparator_cap sweeps dac across hold (row dac_capacitance). 0.81 fF at typ, 0.51 at
-       slow, 1.15 at fast_1p32V_85C, missed and pending.
+     - comparator_cap sweeps dac across hold (row dac_capacitance). The first comparator gave
+       1.15 fF at fast_1p32V_85C. The revised one gives 0.60 fF at typ, 0.46 at slow and 0.71 at fast.
    * - R6
      - serious
      - One trim step is below the comparator noise, so a noiseless transient cannot show the
@@ -62,8 +63,9 @@ First review
      - moderate
      - Copy and share opened on the same edge.
      - Copy opens at the falling edge, half a cycle before share.
-     - The sequencer decodes it and grisar_core gates copy with the high clock half. The logic
-       bench that checks every opening is not built yet.
+     - Copy is registered on a falling-edge kit flip-flop in grisar_core. adc_cal measures the
+       time from copy's opening to share's opening (row margin_copy_to_share, at least 45 ns). The
+       logic bench that checks every opening is not built yet.
    * - R8
      - moderate
      - The comparator offset stays in every conversion.
@@ -105,9 +107,9 @@ Second review
      - serious
      - Nine votes on one held sample average only the comparator noise, not the sampled kT/C
        noise.
-     - The sequencer renews both held voltages between three groups of three votes (passes 4, 2
-       and 2), within 388 cycles.
-     - adc_cal (row cal_cycles), 388 cycles at every corner. The model with kT/C noise is not
+     - The sequencer renews both held voltages between three groups of three votes (passes 3, 1
+       and 1 since the fix of C1), within 376 cycles.
+     - adc_cal (row cal_cycles), 376 cycles at every corner. The model with kT/C noise is not
        built yet, and neither is the rebudget at three sigma.
 
 Review of the changed copy pass, switch timing and copy switch

@@ -25,29 +25,50 @@ A conversion takes 100 cycles of the 10 MHz clock, and the input range is 0 to v
 
 ## Results
 
-The figures below are from `signoff run signoff/grisar.toml` as `.ci/run` ran it on clean clones of
-commits edd993f and 045a6a8 (the same table both times; a third run on 02081df gave values for all 24 ratio samples, worst 0.63% at slow), on the schematic (transistors, junction areas and estimated wire loads). No block is
-drawn yet, so no figure is from an extracted layout, and the model is not built yet.
+The figures below are from `signoff sim signoff/grisar.toml BENCH --corner CORNER` runs of one bench
+at one corner on the tree committed with this README, on the schematic (transistors, junction areas
+and estimated wire loads). Where a figure comes from an earlier state of the same work (before the
+comparator revision or the share delay cell), it says so. The ratio samples at slow_1p08V_m40C are
+samples 1 and 2 after the reference decoupling change and samples 2 to 8 before it. No block is drawn yet, so no figure is from
+an extracted layout, and the model is not built yet. The clean-clone CI run of the same commit
+repeats every row at every corner.
 
 | Row | Limit | Worst | Where | From | Status |
 |---|---|---|---|---|---|
-| convert_typ, four DC inputs after calibration | 1 LSB | 0.25 LSB (codes 12, 127, 243, 128, trim code 34) | typ_1p20V_27C | schematic | met on the schematic; the extracted core is not built |
-| convert_corners, four inputs with the trim code loaded | 1.5 LSB | 0.75 LSB (0.25 at typ and slow) | fast_1p32V_85C | schematic | met |
-| cal_cycles | 400 cycles | 388 cycles | every corner | schematic | met |
-| power_analog, vdd and vref while converting | 80 uA | 21.0 uA (14.6 at slow, 28.7 at fast) | typ_1p20V_27C | schematic | met |
-| ratio_trimmed, 8 mismatch samples a corner | 0.15% | 0.63% | slow_1p08V_m40C | schematic | missed, pending (typ 0.05 to 0.16%, fast 0.03 to 0.10%) |
-| ratio_untrimmed (reported) | none | 0.07% | mid code 32 | schematic | reported |
-| comparator_noise, from .noise | 300 uV | 161 uV (143 at typ, 122 at slow) | fast_1p32V_85C | schematic | met |
-| reload_injection (review R2) | 0.2 LSB | 0.032 LSB | typ_1p20V_27C | schematic | met |
-| dac_settling (review R9) | 0.125 LSB | 0.0043 LSB | slow_1p08V_m40C | schematic | met |
-| hold_droop (review R4) | 0.2 LSB | 0.36 LSB (0.07 at typ, 0.09 at slow) | fast_1p32V_85C | schematic | missed, pending |
-| dac_capacitance (review R5) | 1 fF | 1.15 fF (0.81 at typ, 0.51 at slow) | fast_1p32V_85C | schematic | missed, pending |
+| convert_typ, four DC inputs after calibration | 1 LSB | 0.25 LSB (codes 12, 127, 243, 128, trim code 35) | typ_1p20V_27C | schematic | met on the schematic; the extracted core is not built |
+| convert_corners, four inputs with the trim code loaded | 1.5 LSB | 0.25 LSB at slow (trim code 34, before the comparator revision); 0.75 LSB at fast in adc_cal | slow_1p08V_m40C | schematic | met |
+| cal_cycles | 400 cycles | 376 cycles | every corner | schematic | met |
+| power_analog, vdd and vref while converting | 80 uA | 32.3 uA (44.6 at fast) | typ_1p20V_27C | schematic | met |
+| ratio_trimmed, 8 mismatch samples a corner | 0.15% | 0.090% (typ 0.002% to 0.061%, slow 0.001% to 0.035%) | fast_1p32V_85C | schematic | met |
+| swap_test_error, one decision of each search at code 32 | 45 uV | 26.3 uV (26.1 at fast; 16.2 at slow, before the comparator revision) | typ_1p20V_27C | schematic | met |
+| comparator_noise, preamplifier and latch, estimated from .noise | 300 uV | 143.9 uV (126.7 at typ, 108.1 at slow) | fast_1p32V_85C | schematic | met |
+| comparator_decisions at +-0.3 mV | 0 | 0 | every corner | schematic | met |
+| comparator_decision_time | 5 ns | 1.82 ns | slow_1p08V_m40C | schematic | met |
+| dac_capacitance (review R5) | 1 fF | 0.71 fF (0.60 at typ, 0.46 at slow) | fast_1p32V_85C | schematic | met |
+| hold_droop (review R4) | 0.2 LSB | 0.087 LSB (0.059 at typ, 0.081 at slow) | fast_1p32V_85C | schematic | met |
+| reload_injection (review R2) | 0.2 LSB | 0.055 LSB | typ_1p20V_27C | schematic | met |
+| dac_settling (review R9) | 0.125 LSB | 0.0048 LSB | slow_1p08V_m40C | schematic | met |
+| margin_precharge_to_share | 0.2 ns | 0.44 ns (0.54 at typ) | fast_1p32V_85C | schematic | met |
+| margin_copy_to_share | 45 ns | 50.40 ns | fast_1p32V_85C | schematic | met |
+| margin_share_to_precharge | 45 ns | 49.40 ns | typ_1p20V_27C | schematic | met |
+| copy_pulses | 0 | 0 | every corner | schematic | met |
+
+Figures that no row gates yet, from the same runs: hold droop with vin moving during a conversion at
+fast_1p32V_85C (1.22 LSB for a step of the input, 0.41 and 0.73 LSB for ramps of 30 and 100 mV, mostly
+through the sampler's own switch), the reload error at fast_1p32V_85C (0.83 LSB, from leakage of the
+precharge switches onto dac), and the sampler's highest switch gate (1.52 V at fast_1p32V_85C against
+the kit's 1.6 V).
 
 The model rows, the logic and flow rows, the goal total_current_ua and the four drawn blocks are not
-built yet.
+built yet. Rows that are not met yet, and every part that is not built yet, are listed in
+signoff/pending with their best figure and reason.
 
-Rows that are not met yet, and every part that is not built yet, are listed in signoff/pending with
-their best figure and reason.
+## Timing of the pins
+
+trim_load and trim_in are sampled once, at the end of the 16 wait cycles after rst_n rises, and held
+until the next reset. With trim_load high the sampled trim_in is the trim code and calibration is
+skipped. The calibrated code is the mean of the two search results plus half a step, rounded, so when
+both searches end on the same code the result is the code above it.
 
 ## Running
 
@@ -60,24 +81,36 @@ Two commands set up and run everything on a fresh machine:
 |---|---|
 | `.ci/run` | installs the Python packages (numpy, matplotlib, pytest) and any missing system package, builds the sequencer and runs the test command `make test`, which runs the Python tests and then `signoff run` on each configuration in signoff/ |
 | `make typical` | builds the sequencer and runs the whole ADC at typ_1p20V_27C: reset, calibration and four conversions, printing the trim code and the four codes |
+| `make crossings` | runs the shortest bench of each block at the four crossings of the specification's ranges in bench/crossings.toml, outside CI (see the note on the corner crossings) |
 
-The whole CI run took 28.4 minutes on 8 cores (205 CPU minutes, the same on both clones), measured with `time` around
-`.ci/run` on that clone. Its adc_cal run at typ_1p20V_27C (reset, calibration and four conversions,
-79 us of transient, one ngspice thread) took 16.3 minutes from its deck to the end of its log, which is
-over the plan's 10 minutes. The three corners of adc_cal run in parallel, so they do not set the length
-of the CI run. In the same run the trimmed bench took 11 to 13 minutes a corner, and a ratio_mismatch
-sample about 4 minutes.
+Run times of one bench at one corner on one ngspice thread, from the `signoff sim` runs above (CPU
+minutes as `time` reported them):
+
+| Bench | CPU minutes a run | Note |
+|---|---|---|
+| adc_cal | 27.2 at typ, 27.6 at fast, 23.3 at slow | the slow figure is from before the comparator revision and the share delay cell |
+| trimmed | 17.5 at slow | trim search and the loaded full circuit, before the comparator revision |
+| ratio_mismatch | about 8.5 a sample | 68.6 for eight samples at fast |
+| swap_test | 1.4 | |
+| hold_droop | about 13 | |
+| dac_reload | about 4 | |
+| comparator_noise, comparator_cap, comparator_decision, comparator_known | under 2 each | |
+
+One adc_cal run is far over the plan's 10 CPU minutes, and the item is in signoff/pending with its
+attempts. The three corners of adc_cal run in parallel in CI. The last clean-clone CI run before this work took
+28.4 minutes on 8 cores (205 CPU minutes), and this state costs more, because adc_cal, the trim
+search and the comparator are larger.
 
 ## Blocks
 
 | Block | File | Ports |
 |---|---|---|
 | sampler | spice/sampler.spice | vin hold sample vdd vss |
-| serial_dac | spice/serial_dac.spice | vref c1 dac hold c1_ref c1_gnd c2_ref c2_gnd share copy vdd vss |
+| serial_dac | spice/serial_dac.spice | vref vin c1 dac hold c1_ref c1_gnd c2_ref c2_gnd share copy tie vdd vss |
 | trim_array | spice/trim_array.spice | c1 trim0 ... trim5 vdd vss |
 | comparator | spice/comparator.spice | hold dac latch out vdd vss |
-| grisar_core | spice/grisar_core.spice | the blocks and the kit standard cells that drive every control input |
-| grisar_sequencer | rtl/grisar_sequencer.sv | clk rst_n comp trim_load trim_in[5:0], switch controls, trim[5:0] cal_done data[7:0] valid |
+| grisar_core | spice/grisar_core.spice | the blocks, the kit standard cells that drive every control input, and the kit flip-flops that register share (rising edge) and copy (falling edge) |
+| grisar_sequencer | rtl/grisar_sequencer.sv | clk rst_n comp trim_load trim_in[5:0], switch controls (share_next and copy_next one cycle ahead), trim[5:0] cal_done data[7:0] valid |
 
 The sequencer runs inside ngspice through d_cosim (rtl/grisar_cosim.sv, Icarus), and its outputs drive
 the kit buffers of grisar_core through bridges. Design notes, one for each design failure met so far,
