@@ -25,22 +25,21 @@ A conversion takes 100 cycles of the 10 MHz clock, and the input range is 0 to v
 
 ## Results
 
-The figures below are from `signoff sim signoff/grisar.toml BENCH --corner CORNER` runs of one bench
-at one corner on the tree committed with this README, on the schematic (transistors, junction areas
-and estimated wire loads). Where a figure comes from an earlier state of the same work (before the
-comparator revision or the share delay cell), it says so. The ratio samples at slow_1p08V_m40C are
-samples 1 and 2 after the reference decoupling change and samples 2 to 8 before it. No block is drawn yet, so no figure is from
+The figures below are from `signoff run signoff/grisar.toml` as `.ci/run` ran it on a clean clone of
+commit f9ecc62, on the schematic (transistors, junction areas and estimated wire loads). That run
+ended SIGNOFF FAIL only because ratio_trimmed had no value for one sample (below); the commit after
+it lists that row as pending and changes nothing else that a bench reads. No block is drawn yet, so no figure is from
 an extracted layout, and the model is not built yet. The clean-clone CI run of the same commit
 repeats every row at every corner.
 
 | Row | Limit | Worst | Where | From | Status |
 |---|---|---|---|---|---|
 | convert_typ, four DC inputs after calibration | 1 LSB | 0.25 LSB (codes 12, 127, 243, 128, trim code 35) | typ_1p20V_27C | schematic | met on the schematic; the extracted core is not built |
-| convert_corners, four inputs with the trim code loaded | 1.5 LSB | 0.25 LSB at slow (trim code 34, before the comparator revision); 0.75 LSB at fast in adc_cal | slow_1p08V_m40C | schematic | met |
+| convert_corners, four inputs with the trim code loaded | 1.5 LSB | 0.75 LSB (0.25 at typ and slow, trim code 35) | fast_1p32V_85C | schematic | met |
 | cal_cycles | 400 cycles | 376 cycles | every corner | schematic | met |
 | power_analog, vdd and vref while converting | 80 uA | 32.3 uA (44.6 at fast) | typ_1p20V_27C | schematic | met |
-| ratio_trimmed, 8 mismatch samples a corner | 0.15% | 0.090% (typ 0.002% to 0.061%, slow 0.001% to 0.035%) | fast_1p32V_85C | schematic | met |
-| swap_test_error, one decision of each search at code 32 | 45 uV | 26.3 uV (26.1 at fast; 16.2 at slow, before the comparator revision) | typ_1p20V_27C | schematic | met |
+| ratio_trimmed, 8 mismatch samples a corner | 0.15% | 0.090% over 23 samples (typ 0.002% to 0.061%, slow 0.001% to 0.051%) | fast_1p32V_85C | schematic | pending: typ sample 8 stops on a collapsed time step, twice |
+| swap_test_error, one decision of each search at code 32 | 45 uV | 40.9 uV (26.3 at typ, 26.1 at fast) | slow_1p08V_m40C | schematic | met |
 | comparator_noise, preamplifier and latch, estimated from .noise | 300 uV | 143.9 uV (126.7 at typ, 108.1 at slow) | fast_1p32V_85C | schematic | met |
 | comparator_decisions at +-0.3 mV | 0 | 0 | every corner | schematic | met |
 | comparator_decision_time | 5 ns | 1.82 ns | slow_1p08V_m40C | schematic | met |
@@ -48,9 +47,9 @@ repeats every row at every corner.
 | hold_droop (review R4) | 0.2 LSB | 0.087 LSB (0.059 at typ, 0.081 at slow) | fast_1p32V_85C | schematic | met |
 | reload_injection (review R2) | 0.2 LSB | 0.055 LSB | typ_1p20V_27C | schematic | met |
 | dac_settling (review R9) | 0.125 LSB | 0.0048 LSB | slow_1p08V_m40C | schematic | met |
-| margin_precharge_to_share | 0.2 ns | 0.44 ns (0.54 at typ) | fast_1p32V_85C | schematic | met |
+| margin_precharge_to_share | 0.2 ns | 0.44 ns (0.54 at typ, 0.75 at slow) | fast_1p32V_85C | schematic | met |
 | margin_copy_to_share | 45 ns | 50.40 ns | fast_1p32V_85C | schematic | met |
-| margin_share_to_precharge | 45 ns | 49.40 ns | typ_1p20V_27C | schematic | met |
+| margin_share_to_precharge | 45 ns | 49.17 ns | slow_1p08V_m40C | schematic | met |
 | copy_pulses | 0 | 0 | every corner | schematic | met |
 
 Figures that no row gates yet, from the same runs: hold droop with vin moving during a conversion at
@@ -97,9 +96,9 @@ minutes as `time` reported them):
 | comparator_noise, comparator_cap, comparator_decision, comparator_known | under 2 each | |
 
 One adc_cal run is far over the plan's 10 CPU minutes, and the item is in signoff/pending with its
-attempts. The three corners of adc_cal run in parallel in CI. The last clean-clone CI run before this work took
-28.4 minutes on 8 cores (205 CPU minutes), and this state costs more, because adc_cal, the trim
-search and the comparator are larger.
+attempts. The three corners of adc_cal run in parallel in CI. The clean-clone CI run of commit
+f9ecc62 took 61.7 minutes on 8 cores (452 CPU minutes), measured with `time` around `.ci/run`,
+against 28.4 minutes before this work. The 24 ratio_mismatch samples take most of it.
 
 ## Blocks
 

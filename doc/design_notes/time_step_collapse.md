@@ -23,5 +23,11 @@ though. In the eight samples at typ_1p20V_27C that followed, sample 7 still stop
 same message at 7.25 us, at a falling clock edge inside a share cycle, and ran through at half the
 step. We have not found what else collapses the step there, so the bounded rerun stays.
 
+In the clean-clone CI run of commit f9ecc62, three of 24 samples needed their rerun and ran through,
+and typ_1p20V_27C sample 8 stopped twice: at 34.4 us (node vref) and, at half the step, at 36.3 us
+(node xcore.c1). That sample gives no ratio, so ratio_trimmed stays on the pending list although the
+other 23 samples are within 0.15%. A deeper ladder (a quarter step) or a resume that restarts the
+step control cleanly has not been tried.
+
 The replays were run by hand with ngspice in a scratch folder, from the run folder of
 `signoff sim signoff/grisar.toml ratio_mismatch --corner slow_1p08V_m40C`.
