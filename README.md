@@ -39,7 +39,7 @@ repeats every row at every corner.
 | cal_cycles | 400 cycles | 376 cycles | every corner | schematic | met |
 | power_analog, vdd and vref while converting | 80 uA | 32.3 uA (44.6 at fast) | typ_1p20V_27C | schematic | met |
 | ratio_trimmed, 8 mismatch samples a corner | 0.15% | 0.090% over 23 samples (typ 0.002% to 0.061%, slow 0.001% to 0.051%) | fast_1p32V_85C | schematic | pending: typ sample 8 stops on a collapsed time step, twice |
-| swap_test_error, one decision of each search at code 32 | 45 uV | 40.9 uV (26.3 at typ, 26.1 at fast) | slow_1p08V_m40C | schematic | met |
+| swap_test_error, one decision of each search at code 32 | 45 uV | 40.9 uV (26.0 at typ, 25.9 at fast) | slow_1p08V_m40C | schematic | met |
 | comparator_noise, preamplifier and latch, estimated from .noise | 300 uV | 143.9 uV (126.7 at typ, 108.1 at slow) | fast_1p32V_85C | schematic | met |
 | comparator_decisions at +-0.3 mV | 0 | 0 | every corner | schematic | met |
 | comparator_decision_time | 5 ns | 1.82 ns | slow_1p08V_m40C | schematic | met |

@@ -63,11 +63,10 @@ which keeps calibration at 376 cycles.
 | Run (schematic, slow_1p08V_m40C) | Swap-test error | Trimmed ratio |
 |---|---|---|
 | first copy window, code 32 | -1125 uV | 0.49% to 0.63% |
-| two-cycle share, copy in the middle (swap_test, nominal) | +16 uV | |
-| the same, ratio_mismatch samples 2 to 5 | | 0.010% to 0.021% |
+| two-cycle share, copy in the middle | +40.9 uV | 0.0006% to 0.051% over eight samples |
 
 The swap-test error row (swap_test_error, at most 45 uV, the 0.02% of ratio that the budget leaves
-for injection after the exchange) now holds the error at every corner. The swap_test figure is from
-`signoff sim signoff/grisar.toml swap_test --corner slow_1p08V_m40C --samples 0`, and the samples are
-from `signoff sim signoff/grisar.toml ratio_mismatch --corner slow_1p08V_m40C`, both on the working
-tree that became the commit after 8bb91a4.
+for injection after the exchange) now holds the error at every corner. It is 26.0 uV at typ and
+25.9 uV at fast. The figures of the new schedule are from the clean-clone CI run of commit f9ecc62.
+The slow corner has the least margin on this row, so a change of the comparator or the copy switch
+should be checked there first.
