@@ -54,8 +54,9 @@ repeats every row at every corner.
 
 Figures that no row gates yet, from the same runs: hold droop with vin moving during a conversion at
 fast_1p32V_85C (1.22 LSB for a step of the input, 0.41 and 0.73 LSB for ramps of 30 and 100 mV, mostly
-through the sampler's own switch), the reload error at fast_1p32V_85C (0.83 LSB, from leakage of the
-precharge switches onto dac), and the sampler's highest switch gate (1.52 V at fast_1p32V_85C against
+through the sampler's own switch), the reload error at fast_1p32V_85C (0.83 LSB from
+`signoff sim signoff/grisar.toml dac_reload --corner fast_1p32V_85C` on the same design, which CI
+does not run at that corner, from leakage of the precharge switches onto dac), and the sampler's highest switch gate (1.52 V at fast_1p32V_85C against
 the kit's 1.6 V).
 
 The model rows, the logic and flow rows, the goal total_current_ua and the four drawn blocks are not
