@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RTL := rtl/grisar_sequencer.sv rtl/grisar_cosim.sv
 
-.PHONY: all rtl test unit signoff typical crossings clean
+.PHONY: all rtl layout plots test unit signoff typical crossings clean
 
 all: rtl
 
@@ -12,11 +12,28 @@ build/rtl/grisar_cosim: $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $(RTL)
 
+# One Magic script a block, run from the project's root; each writes build/gds/BLOCK.gds.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
+
+layout: $(LAYOUTS)
+
+build/gds/grisar_analog.gds: $(filter-out build/gds/grisar_analog.gds,$(LAYOUTS))
+
+build/gds/%.gds: layout/%.tcl
+	mkdir -p build/gds
+	$(MAGIC) $< </dev/null >build/gds/$*.log 2>&1 || (tail -20 build/gds/$*.log; exit 1)
+	test -s $@
+
+# The committed layout plot, made again from the built GDS.
+plots: layout
+	$(PYTHON) doc/plots/plot_layout.py
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in signoff/, whole; the limits file is included by grisar.toml.
-signoff: rtl
+signoff: rtl layout
 	@set -e; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	  echo "signoff run $$config"; signoff run $$config; done
 

@@ -24,6 +24,12 @@ xlatch_buf latch latch_in vdd 0 sg13g2_buf_2
 xcomparator hold dac latch out vdd 0 comparator
 xload out_buffered out vdd 0 sg13g2_buf_1
 
+* FOLLOWER WELLS
+* These stand for the n-well junctions, which the extraction leaves out. Each follower has two
+* wells of 5.27 by 12.31 um, 42 fF at zero bias, about 32 fF at the 0.8 V that the follower holds.
+cwell_hold xcomparator.fol_hold 0 32f
+cwell_dac xcomparator.fol_dac 0 32f
+
 .control
 save dac dac_source
 

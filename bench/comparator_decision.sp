@@ -68,6 +68,12 @@ xc2 dac 0 cap_cmim w=39u l=39u
 xcomparator hold dac latch out vdd_comparator 0 comparator
 xload out_buffered out vdd 0 sg13g2_buf_1
 
+* FOLLOWER WELLS
+* These stand for the n-well junctions, which the extraction leaves out. Each follower has two
+* wells of 5.27 by 12.31 um, 42 fF at zero bias, about 32 fF at the 0.8 V that the follower holds.
+cwell_hold xcomparator.fol_hold 0 32f
+cwell_dac xcomparator.fol_dac 0 32f
+
 .control
 save out latch hold dac vdd vdd_comparator#branch xcomparator.set xcomparator.reset
 

@@ -15,7 +15,7 @@ rout out vss 1meg
 .ends comparator"""
 
 # Gain 5 into kit rppd loads and ideal 1 pF, so the output noise is kT/C on each side if the loads
-# make thermal noise, and nothing once the bench switches their noise off. The latch part is ideal.
+# make thermal noise, and all of it is load noise. The latch part is ideal.
 NOISE = """.subckt comparator hold dac latch out vdd vss
 vcommon common vss 1
 ehold pre_hold_source common hold dac 2.5

@@ -31,6 +31,19 @@ xlatch_buf latch latch_in vdd 0 sg13g2_buf_2
 xcomparator hold dac latch out vdd 0 comparator
 xload out_buffered out vdd 0 sg13g2_buf_1
 
+* FOLLOWER WELLS
+* These stand for the n-well junctions, which the extraction leaves out. Each follower has two
+* wells of 5.27 by 12.31 um, 42 fF at zero bias, about 32 fF at the 0.8 V that the follower holds.
+cwell_hold xcomparator.fol_hold 0 32f
+cwell_dac xcomparator.fol_dac 0 32f
+
+* LOAD PROBES
+* Test currents into pre_hold and pre_dac find the loads by their nodes, because the device names
+* differ between the schematic and the extraction. The source reads the circuit temperature.
+iprobe_hold vdd xcomparator.pre_hold dc 0 ac 0
+iprobe_dac vdd xcomparator.pre_dac dc 0 ac 0
+btemperature temperature 0 v=temper
+
 * LATCH LINEARISED AT THE START OF EVALUATION
 * With pin low, node_a and node_b are held at vdd, their level at the end of reset, and sense
 * carries the difference of the currents that the input pair draws from them. With coupling at
@@ -57,11 +70,40 @@ meas ac pole when gain_curve=gain/sqrt(2)
 
 * PREAMPLIFIER NOISE
 * The band runs from 1 kHz, about a hundredth of the conversion rate, to 10 GHz, far above the
-* output pole. A second run with the noise of the rppd loads switched off shows their share.
+* output pole.
 noise v(xcomparator.pre_hold, xcomparator.pre_dac) vhold_source dec 20 1k 10G
-alter @n.xcomparator.xrlh.nr1[sw_noise]=0
-alter @n.xcomparator.xrld.nr1[sw_noise]=0
-noise v(xcomparator.pre_hold, xcomparator.pre_dac) vhold_source dec 20 1k 10G
+
+* LOAD NOISE
+* A load passes its thermal noise current 4kT/R into its output node like the test current does,
+* so its share is 4kT/R times the squared transfer from that node to the output. R is the real
+* part of the node impedance at 1 kHz, where the input device's output resistance adds well
+* under 1%.
+op
+let thermal = 4*boltz*(v(temperature) + 273.15)
+set thermal = $&thermal
+alter @vhold_source[acmag]=0
+alter @vdac_source[acmag]=0
+alter @iprobe_hold[acmag]=1
+ac dec 20 1k 10G
+let transfer_hold = v(xcomparator.pre_hold) - v(xcomparator.pre_dac)
+let load_hold = real(v(xcomparator.pre_hold)[0])
+let hold_density = $thermal*mag(transfer_hold)^2/load_hold
+alter @iprobe_hold[acmag]=0
+alter @iprobe_dac[acmag]=1
+ac dec 20 1k 10G
+let transfer_dac = v(xcomparator.pre_hold) - v(xcomparator.pre_dac)
+let load_dac = real(v(xcomparator.pre_dac)[0])
+let frequencies = real(frequency)
+let density = ac2.hold_density + $thermal*mag(transfer_dac)^2/load_dac
+let load_output_noise = 0
+let index = 1
+while index < length(frequencies)
+  let load_output_noise = load_output_noise + (density[index] + density[index - 1])/2*(frequencies[index] - frequencies[index - 1])
+  let index = index + 1
+end
+alter @iprobe_dac[acmag]=0
+alter @vhold_source[acmag]=0.5
+alter @vdac_source[acmag]=-0.5
 
 * LATCH INTEGRATION TIME
 * The input pair integrates its current on node_a and node_b from the latch edge until the
@@ -91,9 +133,9 @@ noise v(sense) vlatch_input dec 20 1k $&band
 * reset noise of node_a and node_b.
 let gain = ac1.gain
 let input_noise_preamp = noise2.onoise_total/gain*1e6
-let noise_without_loads = noise4.onoise_total/gain*1e6
-let load_noise = sqrt(input_noise_preamp^2 - noise_without_loads^2)
-let latch_input_noise = noise6.inoise_total*1e6
+let load_noise = sqrt(ac3.load_output_noise)/gain*1e6
+let noise_without_loads = sqrt(input_noise_preamp^2 - load_noise^2)
+let latch_input_noise = noise4.inoise_total*1e6
 let input_noise_latch = latch_input_noise/gain
 let input_noise = sqrt(input_noise_preamp^2 + input_noise_latch^2)
 let pole_mhz = ac1.pole/1e6

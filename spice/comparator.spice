@@ -14,9 +14,9 @@ xmpbias pbias pbias vdd vdd sg13_lv_pmos w=8u l=4u ng=1 as=2.32p ad=2.32p ps=16.
 * because the bias dependence of the gate-drain overlap is what changes the capacitance on dac.
 * The follower and its current source set most of the input noise, and their current also sets
 * how fast fol_dac recovers from a share that leaves dac vref/2 away from hold.
-xmsh fol_hold pbias vdd vdd sg13_lv_pmos w=84u l=4u ng=7 as=24.36p ad=24.36p ps=168.58u pd=168.58u                      ; 7.9 uA, wide for headroom at vref, long for matching
+xmsh fol_hold pbias vdd vdd sg13_lv_pmos w=84u l=4u ng=8 as=24.36p ad=24.36p ps=168.58u pd=168.58u                      ; 7.9 uA, wide for headroom at vref, long for matching, 8 fingers for a common centroid
 xmfh vss hold fol_hold fol_hold sg13_lv_pmos w=16u l=1u ng=2 as=4.64p ad=4.64p ps=32.58u pd=32.58u
-xmsd fol_dac pbias vdd vdd sg13_lv_pmos w=84u l=4u ng=7 as=24.36p ad=24.36p ps=168.58u pd=168.58u
+xmsd fol_dac pbias vdd vdd sg13_lv_pmos w=84u l=4u ng=8 as=24.36p ad=24.36p ps=168.58u pd=168.58u
 xmfd vss dac fol_dac fol_dac sg13_lv_pmos w=16u l=1u ng=2 as=4.64p ad=4.64p ps=32.58u pd=32.58u
 
 * PREAMPLIFIER
@@ -24,13 +24,15 @@ xmfd vss dac fol_dac fol_dac sg13_lv_pmos w=16u l=1u ng=2 as=4.64p ad=4.64p ps=3
 * enters triode. A triode input device would add a slow, level-dependent load to dac.
 * The output pole cannot go lower, because the preamplifier must recover from full steering to
 * a 0.3 mV decision within 130 ns at slow_1p08V_m40C. Noise is lowered by current instead.
+* xcph and xcpd are smaller than the pole needs by the drawn wiring on pre_hold and pre_dac (about
+* 110 fF each), so the pole sits near 9.7 MHz once extracted and near 12 MHz in this schematic.
 xrlh vdd pre_hold vss rppd w=0.5u l=75u                                                                                 ; 38.8 kOhm, gain about 4.7
 xrld vdd pre_dac vss rppd w=0.5u l=75u
 xmph pre_hold fol_hold tail vss sg13_lv_nmos w=60u l=2.5u ng=6 as=17.4p ad=17.4p ps=120.6u pd=120.6u                    ; large for offset
 xmpd pre_dac fol_dac tail vss sg13_lv_nmos w=60u l=2.5u ng=6 as=17.4p ad=17.4p ps=120.6u pd=120.6u
 xmtl tail nbias vss vss sg13_lv_nmos w=9u l=2u ng=3 as=2.61p ad=2.61p ps=18.58u pd=18.58u                               ; 10 uA
-xcph pre_hold vss cap_cmim w=13.3u l=13.3u                                                                              ; output pole near 9.7 MHz, sets the noise bandwidth
-xcpd pre_dac vss cap_cmim w=13.3u l=13.3u
+xcph pre_hold vss cap_cmim w=10.2u l=10.2u                                                                              ; sets the noise bandwidth
+xcpd pre_dac vss cap_cmim w=10.2u l=10.2u
 
 * STRONGARM LATCH
 xmlt strong_tail latch vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.16p ad=1.16p ps=8.58u pd=8.58u
@@ -74,25 +76,8 @@ xmon out q_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.5
 * 0 to vref at fast_1p32V_85C). Only dac carries it, because hold must not see more gate leakage.
 xmslope vss dac vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
-* WIRE LOADS
-* The follower outputs also carry their n-well to substrate capacitance.
-xcw1 fol_hold vss cparasitic c=20f
-xcw2 fol_dac vss cparasitic c=20f
-xcw3 pre_hold vss cparasitic c=3f
-xcw4 pre_dac vss cparasitic c=3f
-xcw5 tail vss cparasitic c=3f
-xcw6 nbias vss cparasitic c=2f
-xcw7 pbias vss cparasitic c=3f
-xcw8 strong_tail vss cparasitic c=2f
-xcw9 node_a vss cparasitic c=2f
-xcw10 node_b vss cparasitic c=2f
-xcw11 lat_a vss cparasitic c=1f
-xcw12 lat_b vss cparasitic c=1f
-xcw13 q vss cparasitic c=1f
-xcw14 q_n vss cparasitic c=1f
-xcw15 q_mid vss cparasitic c=0.5f
-xcw16 qn_mid vss cparasitic c=0.5f
-xcw17 set vss cparasitic c=1f
-xcw18 reset vss cparasitic c=1f
+* FOLLOWER WELLS
+* Each follower n-well adds about 20 fF to substrate on its output. Neither the PMOS models nor
+* the extraction include it, and LVS refuses an ideal capacitor here, so it is left to the benches.
 
 .ends comparator

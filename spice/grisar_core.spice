@@ -1,11 +1,11 @@
 .subckt grisar_core vin vref clk rst_n sample c1_ref c1_gnd c2_ref c2_gnd share_next copy_next latch
 + trim0 trim1 trim2 trim3 trim4 trim5 cal_done comp vdd vss
 
-* ANALOG BLOCKS
-xsampler vin hold sample_drive vdd vss sampler
-xdac vref vin c1 dac hold c1_ref_drive c1_gnd_drive c2_ref_drive c2_gnd_drive share_drive copy_drive tie_drive vdd vss serial_dac
-xtrim c1 trim0_drive trim1_drive trim2_drive trim3_drive trim4_drive trim5_drive vdd vss trim_array
-xcomparator hold dac latch_drive out vdd vss comparator
+* ANALOG CORE
+* Hold, dac and c1 are pins of the analog core only so that they can be probed here.
+xanalog vin vref hold dac c1 sample_drive c1_ref_drive c1_gnd_drive c2_ref_drive c2_gnd_drive share_drive
++ copy_drive tie_drive latch_drive trim0_drive trim1_drive trim2_drive trim3_drive trim4_drive trim5_drive
++ out vdd vss grisar_analog
 
 * CLOCK
 xclock clock_local clk vdd vss sg13g2_buf_4
@@ -48,9 +48,6 @@ xdrive_trim5 trim5_drive trim5 vdd vss sg13g2_buf_1
 xdrive_comp comp out vdd vss sg13g2_buf_1
 
 * WIRE LOADS
-xwire_hold hold vss cparasitic c=5f
-xwire_dac dac vss cparasitic c=5f
-xwire_c1 c1 vss cparasitic c=3f
 xwire_clock clock_local vss cparasitic c=10f
 xwire_c1_ref c1_ref_drive vss cparasitic c=3f
 xwire_c1_gnd c1_gnd_drive vss cparasitic c=3f

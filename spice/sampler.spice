@@ -6,7 +6,7 @@ xmni sample_b sample vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087
 
 * BOOST CAPACITOR AND RECHARGE
 * The n-wells of the boost PMOS sit on boot_top, which rises above vdd while sampling.
-xcb boot_top boot_bot cap_cmim w=6u l=6u                                                                         ; 55 fF, about five times the load on gate and boot_top, so the gate stops short of vdd + vin
+xcb boot_top boot_bot cap_cmim w=12u l=12u                                                                       ; 225 fF, about seven times the drawn load on gate and boot_top (about 35 fF), so the gate stops short of vdd + vin
 xmpt boot_top gate vdd boot_top sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u         ; refills boot_top to vdd in hold
 xmnb boot_bot gate_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u            ; grounds boot_bot in hold
 
@@ -35,19 +35,5 @@ xmnd gate_mid sample_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.0
 * halves the injected charge, and the switch still settles in well under 1 us at slow_1p08V_m40C.
 xmsw vin gate hold vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 xcs hold vss cap_cmim w=25.8u l=25.8u                                                                            ; 1.0 pF
-
-* WIRE LOADS
-xcw1 gate vss cparasitic c=2f
-xcw2 boot_top vss cparasitic c=2f
-xcw3 boot_bot vss cparasitic c=2f
-xcw4 pgate vss cparasitic c=1f
-xcw5 sample_b vss cparasitic c=1f
-xcw6 gate_mid vss cparasitic c=0.5f
-xcw7 gate_b vss cparasitic c=1f
-
-* The PMOS models leave out the junction of their n-well to the substrate. The four wells on
-* boot_top are taken as one well of about 3 um by 2.5 um, which at the kit's n-well to substrate
-* figures (0.07 fF/um2, 0.47 fF/um of edge) and 1.2 V of reverse bias comes to about 4 fF.
-xcw8 boot_top vss cparasitic c=4f
 
 .ends sampler

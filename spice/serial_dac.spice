@@ -1,8 +1,68 @@
 .subckt serial_dac vref vin c1 dac hold c1_ref c1_gnd c2_ref c2_gnd share copy tie vdd vss
 
 * CAPACITORS
-xc1 c1 vss cap_cmim w=38.33u l=38.33u                                                                              ; smaller than C2 by its fixed load and 32 trim units, so mid code balances at typical
-xc2 dac vss cap_cmim w=39u l=39u                                                                                ; 2.29 pF, 2.52 pF at wcs
+* C1 and C2 are 29 and 30 units of the drawn array. The units are repeated rather than given m,
+* because copies made with m share one mismatch draw, which the kit scales by one unit's area.
+* The ratio moves from 0.9662 to 0.9667, C1 by +0.12% and C2 by +0.07%.
+xc1_1 c1 vss cap_cmim w=6.92u l=6.92u                       ; 77.1 fF units, C1 29 of them, smaller than C2 by its fixed load and 32 trim units
+xc1_2 c1 vss cap_cmim w=6.92u l=6.92u
+xc1_3 c1 vss cap_cmim w=6.92u l=6.92u
+xc1_4 c1 vss cap_cmim w=6.92u l=6.92u
+xc1_5 c1 vss cap_cmim w=6.92u l=6.92u
+xc1_6 c1 vss cap_cmim w=6.92u l=6.92u
+xc1_7 c1 vss cap_cmim w=6.92u l=6.92u
+xc1_8 c1 vss cap_cmim w=6.92u l=6.92u
+xc1_9 c1 vss cap_cmim w=6.92u l=6.92u
+xc1_10 c1 vss cap_cmim w=6.92u l=6.92u
+xc1_11 c1 vss cap_cmim w=6.92u l=6.92u
+xc1_12 c1 vss cap_cmim w=6.92u l=6.92u
+xc1_13 c1 vss cap_cmim w=6.92u l=6.92u
+xc1_14 c1 vss cap_cmim w=6.92u l=6.92u
+xc1_15 c1 vss cap_cmim w=6.92u l=6.92u
+xc1_16 c1 vss cap_cmim w=6.92u l=6.92u
+xc1_17 c1 vss cap_cmim w=6.92u l=6.92u
+xc1_18 c1 vss cap_cmim w=6.92u l=6.92u
+xc1_19 c1 vss cap_cmim w=6.92u l=6.92u
+xc1_20 c1 vss cap_cmim w=6.92u l=6.92u
+xc1_21 c1 vss cap_cmim w=6.92u l=6.92u
+xc1_22 c1 vss cap_cmim w=6.92u l=6.92u
+xc1_23 c1 vss cap_cmim w=6.92u l=6.92u
+xc1_24 c1 vss cap_cmim w=6.92u l=6.92u
+xc1_25 c1 vss cap_cmim w=6.92u l=6.92u
+xc1_26 c1 vss cap_cmim w=6.92u l=6.92u
+xc1_27 c1 vss cap_cmim w=6.92u l=6.92u
+xc1_28 c1 vss cap_cmim w=6.92u l=6.92u
+xc1_29 c1 vss cap_cmim w=6.92u l=6.92u
+xc2_1 dac vss cap_cmim w=6.92u l=6.92u                      ; 30 units, 2.31 pF, 2.52 pF at wcs
+xc2_2 dac vss cap_cmim w=6.92u l=6.92u
+xc2_3 dac vss cap_cmim w=6.92u l=6.92u
+xc2_4 dac vss cap_cmim w=6.92u l=6.92u
+xc2_5 dac vss cap_cmim w=6.92u l=6.92u
+xc2_6 dac vss cap_cmim w=6.92u l=6.92u
+xc2_7 dac vss cap_cmim w=6.92u l=6.92u
+xc2_8 dac vss cap_cmim w=6.92u l=6.92u
+xc2_9 dac vss cap_cmim w=6.92u l=6.92u
+xc2_10 dac vss cap_cmim w=6.92u l=6.92u
+xc2_11 dac vss cap_cmim w=6.92u l=6.92u
+xc2_12 dac vss cap_cmim w=6.92u l=6.92u
+xc2_13 dac vss cap_cmim w=6.92u l=6.92u
+xc2_14 dac vss cap_cmim w=6.92u l=6.92u
+xc2_15 dac vss cap_cmim w=6.92u l=6.92u
+xc2_16 dac vss cap_cmim w=6.92u l=6.92u
+xc2_17 dac vss cap_cmim w=6.92u l=6.92u
+xc2_18 dac vss cap_cmim w=6.92u l=6.92u
+xc2_19 dac vss cap_cmim w=6.92u l=6.92u
+xc2_20 dac vss cap_cmim w=6.92u l=6.92u
+xc2_21 dac vss cap_cmim w=6.92u l=6.92u
+xc2_22 dac vss cap_cmim w=6.92u l=6.92u
+xc2_23 dac vss cap_cmim w=6.92u l=6.92u
+xc2_24 dac vss cap_cmim w=6.92u l=6.92u
+xc2_25 dac vss cap_cmim w=6.92u l=6.92u
+xc2_26 dac vss cap_cmim w=6.92u l=6.92u
+xc2_27 dac vss cap_cmim w=6.92u l=6.92u
+xc2_28 dac vss cap_cmim w=6.92u l=6.92u
+xc2_29 dac vss cap_cmim w=6.92u l=6.92u
+xc2_30 dac vss cap_cmim w=6.92u l=6.92u
 
 * C1 PRECHARGE
 xmi_c1_ref c1_ref_n c1_ref vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
@@ -59,16 +119,5 @@ xm_copy_hold copy_hold_side copy hold vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.
 * off devices next to hold see almost no voltage. Tie stays low through calibration, because vin is
 * unrelated to dac there and would pull copy_dac_side away from it.
 xm_tie copy_dac_side tie vin vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-
-* WIRE LOADS
-xcw1 c1 vss cparasitic c=5f
-xcw2 dac vss cparasitic c=5f
-xcw3 c1_ref_n vss cparasitic c=1f
-xcw4 c1_gnd_n vss cparasitic c=1f
-xcw5 c2_ref_n vss cparasitic c=1f
-xcw6 c2_gnd_n vss cparasitic c=1f
-xcw7 share_n vss cparasitic c=1f
-xcw8 copy_dac_side vss cparasitic c=0.5f                                                              ; stub to vin
-xcw9 copy_hold_side vss cparasitic c=0.3f
 
 .ends serial_dac

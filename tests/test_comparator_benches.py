@@ -30,13 +30,11 @@ def ngspice_present():
 
 # NOISE
 NOISE_FIGURES = ["preamp_gain", "preamp_pole_mhz", "latch_integration_ps", "latch_input_noise_uv",
-                 "input_noise_preamp_uv", "input_noise_latch_uv", "input_noise_uv"]
-# The alter lines switch off the noise of the kit's rppd loads, which the ideal circuit does not have.
-NOISE_KIT_LINES = ["alter @n.xcomparator.xrlh", "alter @n.xcomparator.xrld"]
+                 "input_noise_preamp_uv", "input_noise_latch_uv", "input_noise_uv", "load_noise_uv"]
 
 
 def run_noise(tmp_path, case="comparator_noise_known.lib"):
-    body = ka.bench_body("comparator_noise.sp", drop=NOISE_KIT_LINES)
+    body = ka.bench_body("comparator_noise.sp")
     return ka.run([*HEADER, standins(), library(case), body], tmp_path, NOISE_FIGURES)
 
 
@@ -61,18 +59,16 @@ def test_noise_referral_known_answer(tmp_path):
     assert figures["input_noise_latch_uv"] == pytest.approx(latch_input / gain, rel=0.01)
     assert figures["input_noise_uv"] == pytest.approx(math.hypot(preamp, latch_input / gain), rel=0.01)
 
+    # the two 10 kOhm resistors are the only preamplifier noise, so all of it is load noise
+    assert figures["load_noise_uv"] == pytest.approx(preamp, rel=0.01)
+
 
 def test_noise_bench_fails_without_latch_nodes(tmp_path):
     (tmp_path / "broken.lib").write_text(
         (CASES / "comparator_noise_known.lib").read_text().replace("blat_a lat_a", "blat_a lat_x"))
-    body = ka.bench_body("comparator_noise.sp", drop=NOISE_KIT_LINES)
+    body = ka.bench_body("comparator_noise.sp")
     with pytest.raises(ka.RunError):
         ka.run([*HEADER, standins(), f".include {tmp_path / 'broken.lib'}", body], tmp_path / "run", NOISE_FIGURES)
-
-
-def test_noise_bench_keeps_the_kit_lines_it_drops_here():
-    with pytest.raises(ka.RunError):
-        ka.bench_body("comparator_noise.sp", drop=["alter @n.xcomparator.xmissing"])
 
 
 # CAPACITANCE

@@ -1,0 +1,130 @@
+set top grisar_analog
+set blocks {sampler serial_dac trim_array comparator}
+set ports(sampler) {vin hold sample vdd vss}
+set ports(serial_dac) {vref vin c1 dac hold c1_ref c1_gnd c2_ref c2_gnd share copy tie vdd vss}
+set ports(trim_array) {c1 trim0 trim1 trim2 trim3 trim4 trim5 vdd vss}
+set ports(comparator) {hold dac latch out vdd vss}
+
+# Each block's origin in the core, in um
+set place(serial_dac) {0 0}
+set place(trim_array) {-72 20}
+set place(sampler) {100 -60}
+set place(comparator) {142 -15}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
+    paint $layer
+}
+
+proc stack_at {name bottom top x y} {
+    box 0 0 0 0
+    magic::gencell sg13g2::via $name metalbot $bottom metaltop $top
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move to [expr {$x - ($x2 - $x1) / 2.0}]um [expr {$y - ($y2 - $y1) / 2.0}]um
+}
+
+# Pin centre of a placed block, in the core's coordinates.
+proc pin {block name} {
+    global pins
+    return $pins($block,$name)
+}
+
+# BLOCKS
+gds readonly true
+foreach block $blocks {
+    gds read build/gds/$block.gds
+}
+foreach block $blocks {
+    load $block
+    select top cell
+    lassign $place($block) dx dy
+    foreach name $ports($block) {
+        findlabel $name
+        lassign [box values] x1 y1 x2 y2
+        set pins($block,$name) [list [expr {($x1 + $x2) / 2.0 + $dx}] [expr {($y1 + $y2) / 2.0 + $dy}]]
+    }
+}
+
+load $top -force
+snap internal
+foreach block $blocks {
+    lassign $place($block) dx dy
+    box 0 0 0 0
+    getcell $block child 0 0 parent ${dx}um ${dy}um
+}
+
+# C1 TO THE TRIM ARRAY
+# TopMetal2 from the trim array's c1 pad to the c1 collector on the left edge of the DAC array.
+lassign [pin trim_array c1] tx ty
+rect metal7 [expr {$tx - 1.5}] [expr {$ty - 6.0}] -0.5 [expr {$ty - 3.0}]
+box [expr {$tx + 5.0}]um [expr {$ty - 5.0}]um [expr {$tx + 6.0}]um [expr {$ty - 4.0}]um
+label c1 c metal7
+port make
+
+# DAC TO THE COMPARATOR
+# TopMetal2 from the dac collector on the right edge of the array, down to the comparator's dac
+# spine on Metal4.
+lassign [pin serial_dac dac] sx sy
+lassign [pin comparator dac] cx cy
+rect metal7 [expr {$sx - 0.5}] [expr {$cy - 1.5}] [expr {$cx + 1.0}] [expr {$cy + 1.5}]
+stack_at dac_down metal4 metal7 $cx $cy
+
+# HOLD
+# Hold leaves the DAC's switch block on Metal3, drops on Metal4 to the via stack on the top plate
+# of Cs, and runs below the DAC and up the channel beside the comparator, away from every dac
+# wire. It enters the comparator on Metal3, under the comparator's supply spines.
+lassign [pin serial_dac hold] hx hy
+lassign [pin sampler hold] px py
+lassign [pin comparator hold] qx qy
+set channel_x [expr {$cx - 7.0}]
+set low_y -47.0
+rect metal3 $hx [expr {$hy - 0.15}] [expr {$px + 0.15}] [expr {$hy + 0.15}]
+stack_at hold_dac metal3 metal4 $px $hy
+rect metal4 [expr {$px - 0.15}] $py [expr {$px + 0.15}] $hy
+rect metal4 [expr {$px - 0.15}] [expr {$low_y - 0.15}] $channel_x [expr {$low_y + 0.15}]
+rect metal4 [expr {$channel_x - 0.15}] $low_y [expr {$channel_x + 0.15}] $qy
+rect metal3 $channel_x [expr {$qy - 0.15}] $qx [expr {$qy + 0.15}]
+stack_at hold_channel metal3 metal4 $channel_x $qy
+
+# VIN
+lassign [pin serial_dac vin] vx vy
+lassign [pin sampler vin] wx wy
+set vin_x [expr {$px - 4.0}]
+rect metal3 $vx [expr {$vy - 0.15}] $vin_x [expr {$vy + 0.15}]
+stack_at vin_dac metal3 metal4 $vin_x $vy
+rect metal4 [expr {$vin_x - 0.15}] $wy [expr {$vin_x + 0.15}] $vy
+stack_at vin_down metal3 metal4 $vin_x $wy
+rect metal3 $vin_x [expr {$wy - 0.15}] $wx [expr {$wy + 0.15}]
+
+# PORTS
+# Each port is labelled on a small piece of its block's pin metal. The supplies of the four blocks
+# are joined at the level above.
+proc port_label {name block pin_name layer} {
+    lassign [pin $block $pin_name] x y
+    box [expr {$x - 0.1}]um [expr {$y - 0.1}]um [expr {$x + 0.1}]um [expr {$y + 0.1}]um
+    paint $layer
+    label $name c $layer
+    port make
+}
+port_label vin serial_dac vin metal3
+port_label vref serial_dac vref metal3
+port_label hold serial_dac hold metal3
+port_label dac comparator dac metal4
+port_label sample sampler sample metal3
+foreach name {c1_ref c1_gnd c2_ref c2_gnd share copy tie} {
+    port_label $name serial_dac $name metal3
+}
+port_label latch comparator latch metal4
+foreach bit {0 1 2 3 4 5} {
+    port_label trim$bit trim_array trim$bit metal2
+}
+port_label out comparator out metal4
+foreach block $blocks {
+    port_label vdd $block vdd [expr {$block eq "comparator" ? "metal4" : $block eq "trim_array" ? "metal1" : "metal3"}]
+    port_label vss $block vss [expr {$block eq "comparator" ? "metal4" : $block eq "trim_array" ? "metal1" : "metal3"}]
+}
+
+select top cell
+gds write build/gds/grisar_analog
+quit -noprompt

@@ -25,12 +25,15 @@ A conversion takes 100 cycles of the 10 MHz clock, and the input range is 0 to v
 
 ## Results
 
-The figures below are from `signoff run signoff/grisar.toml` as `.ci/run` ran it on a clean clone of
-commit f9ecc62, on the schematic (transistors, junction areas and estimated wire loads). That run
-ended SIGNOFF FAIL only because ratio_trimmed had no value for one sample (below); the commit after
-it lists that row as pending and changes nothing else that a bench reads. No block is drawn yet, so no figure is from
-an extracted layout, and the model is not built yet. The clean-clone CI run of the same commit
-repeats every row at every corner.
+Every block and the analog core are now drawn, and every bench simulates their extracted netlists
+(capacitance only). The table below still holds the schematic figures of the clean-clone CI run of
+commit f9ecc62. Single-corner runs of the drawn design, made with `signoff sim signoff/grisar.toml`
+on the tree of the layout commit, gave: convert_corners 0.25 LSB at slow_1p08V_m40C (trimmed),
+ratio_trimmed 0.001% and 0.027% for two samples at fast_1p32V_85C, swap_test_error 26.1 uV at typ
+and 48.4 uV at slow (over its 45 uV limit, pending), reload_injection 0.136 LSB at typ and 0.162 LSB
+at slow, dac_settling 0.022 LSB at typ and 0.005 LSB at slow, hold_droop 0.130 LSB at typ. The
+comparator's late decision time on its extraction is 6.67 ns at slow against 5 ns (pending). The
+clean-clone CI run of the layout commit repeats every row at every corner on the extraction.
 
 | Row | Limit | Worst | Where | From | Status |
 |---|---|---|---|---|---|
@@ -80,6 +83,7 @@ Two commands set up and run everything on a fresh machine:
 | Command | What it does |
 |---|---|
 | `.ci/run` | installs the Python packages (numpy, matplotlib, pytest) and any missing system package, builds the sequencer and runs the test command `make test`, which runs the Python tests and then `signoff run` on each configuration in signoff/ |
+| `make layout` | runs the Magic script of each block and of the core, writing build/gds/ |
 | `make typical` | builds the sequencer and runs the whole ADC at typ_1p20V_27C: reset, calibration and four conversions, printing the trim code and the four codes |
 | `make crossings` | runs the shortest bench of each block at the four crossings of the specification's ranges in bench/crossings.toml, outside CI (see the note on the corner crossings) |
 
@@ -103,14 +107,23 @@ against 28.4 minutes before this work. The 24 ratio_mismatch samples take most o
 
 ## Blocks
 
-| Block | File | Ports |
-|---|---|---|
-| sampler | spice/sampler.spice | vin hold sample vdd vss |
-| serial_dac | spice/serial_dac.spice | vref vin c1 dac hold c1_ref c1_gnd c2_ref c2_gnd share copy tie vdd vss |
-| trim_array | spice/trim_array.spice | c1 trim0 ... trim5 vdd vss |
-| comparator | spice/comparator.spice | hold dac latch out vdd vss |
-| grisar_core | spice/grisar_core.spice | the blocks, the kit standard cells that drive every control input, and the kit flip-flops that register share (rising edge) and copy (falling edge) |
-| grisar_sequencer | rtl/grisar_sequencer.sv | clk rst_n comp trim_load trim_in[5:0], switch controls (share_next and copy_next one cycle ahead), trim[5:0] cal_done data[7:0] valid |
+| Block | Schematic | Layout | Ports |
+|---|---|---|---|
+| sampler | spice/sampler.spice | layout/sampler.tcl | vin hold sample vdd vss |
+| serial_dac | spice/serial_dac.spice | layout/serial_dac.tcl | vref vin c1 dac hold c1_ref c1_gnd c2_ref c2_gnd share copy tie vdd vss |
+| trim_array | spice/trim_array.spice | layout/trim_array.tcl | c1 trim0 ... trim5 vdd vss |
+| comparator | spice/comparator.spice | layout/comparator.tcl | hold dac latch out vdd vss |
+| grisar_analog | spice/grisar_analog.spice | layout/grisar_analog.tcl | the four blocks and the hold, dac, c1 and vin wiring between them; ports vin vref hold dac c1 sample c1_ref c1_gnd c2_ref c2_gnd share copy tie latch trim0 ... trim5 out vdd vss |
+| grisar_core | spice/grisar_core.spice | none (schematic) | grisar_analog, the kit standard cells that drive every control input, and the kit flip-flops that register share (rising edge) and copy (falling edge) |
+| grisar_sequencer | rtl/grisar_sequencer.sv | none (the flow is not built yet) | clk rst_n comp trim_load trim_in[5:0], switch controls (share_next and copy_next one cycle ahead), trim[5:0] cal_done data[7:0] valid |
+
+Each layout is one Magic script built from the kit's device generators; `make layout` writes the GDS
+files to build/gds/ (they are not committed). Every drawn block and the drawn core have a
+configuration of their own in signoff/ (kind analog: DRC, LVS, capacitance extraction and one row on
+the block alone), and signoff/grisar.toml simulates every bench on the extracted netlists. What stays
+schematic is grisar_core's driver level: the 16 kit standard cells, simulated as transistors from the
+kit's own netlists, and their estimated wire loads. The supplies of the four blocks are joined at that
+level, not drawn. The design note on the drawn core has the floorplan.
 
 The sequencer runs inside ngspice through d_cosim (rtl/grisar_cosim.sv, Icarus), and its outputs drive
 the kit buffers of grisar_core through bridges. Design notes, one for each design failure met so far,

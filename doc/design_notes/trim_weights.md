@@ -19,3 +19,7 @@ became binary, but the junctions added 37 fF to c1, and their voltage dependence
 DAC. Instead, the switches stay at minimum size and one plate of each group is enlarged by the
 parasitic it leaves behind. The same AC run now gives steps of 2.13 fF per unit within 0.03 fF, and
 2.14 fF from code 31 to 32.
+
+## Drawn array
+
+In the drawn array the plate fringe onto the c1 sheet above also counts with its group, and it grows with the number of plates. Group 5 carries 9.4 fF of it against 10.2 fF to vss, so its plate needs only 0.78 fF more than a unit, while group 2, with a long shield beside a single column, needs 4.84 fF. The lengthened plates are now set from the extracted netlist (doc/design_notes/layout_trim_array.md), and bench/trim_array_step.sp gives steps within 0.1 step of binary at typ_1p20V_27C. The MIM and the wiring do not move together over the cap corners, so the largest weight error is 0.52 steps at fast_1p32V_85C.

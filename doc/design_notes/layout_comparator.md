@@ -1,0 +1,141 @@
+# Comparator layout
+
+The comparator is drawn by layout/comparator.tcl from the kit generators. Devices sit in rows, and
+every terminal reaches a Metal3 track in the channel below (drains and sources) or above (gates)
+its row through a vertical Metal2 stub. Tracks of one net in different channels meet on its Metal4
+spine at the left edge. The preamplifier pair and the current sources are single fingers in ABBA
+order with a dummy at each end, the current sources in two rows with the order swapped in the
+second. The preamplifier, followers and current sources are inside one substrate ring, and the
+latch rows have their own tie strips.
+
+The StrongARM latch, its output inverters and the set-reset latch are mirrored about one vertical
+axis, with the a side on the left and the b side on the right. The latch nets (strong_tail,
+node_a and node_b, lat_a and lat_b, set and reset, q_n and q) have short Metal4 spines next to the
+axis, placed in mirrored pairs and drawn to the same length. Every channel of these rows holds the
+same slots in both halves. The lat_a and lat_b gate tracks run the full width in the opposite order
+in the NMOS and PMOS rows, so each of them lies next to latch in one row. The latch input pair is
+eight two-finger devices in ABBA order, with node_a or node_b on the shared middle diffusion, so
+neighbouring devices and the dummies face strong_tail only.
+
+The followers sit in four n-well islands, hold, dac, dac and hold from the left. Each island holds
+one follower finger and one dummy, so both followers have the same well area and edge and share a
+centroid. The pole capacitors sit right above the load heads, next to the top channel, so
+pre_hold and pre_dac have no track across the block to reach them.
+
+The spines of hold and dac, fol_hold and fol_dac, and pre_hold and pre_dac are separated by vss
+shields on Metal4, tied to every vss track they cross. In each channel the two nets of a pair have
+a vss or vdd track between them, and bias tracks are kept one empty slot away from the follower
+and preamplifier tracks.
+
+The block is 16,028 um2 and passes DRC, LVS and pex.
+
+## Wiring
+
+| Figure (extracted, typ_1p20V_27C) | First cut | Now |
+|---|---|---|
+| Coupling pre_hold to pre_dac | 49.5 fF | 1.8 fF |
+| Coupling fol_hold to fol_dac | 32.5 fF | 2.4 fF |
+| Coupling hold to dac | 4.0 fF | 1.7 fF |
+| Preamplifier pole, xcph and xcpd at 13.3 um | 7.08 MHz | 7.96 MHz |
+| Preamplifier pole, xcph and xcpd at 10.2 um | | 9.60 MHz |
+
+Shielding took the pair coupling out but added capacitance to vss, so the wiring still loads each
+preamplifier output by about 110 fF. xcph and xcpd are made smaller by that amount in the
+schematic and the layout together. The extracted pole is back near 9.7 MHz, and the schematic
+alone now has its pole at 12.2 MHz and more noise than the extracted block.
+
+The extraction has no n-well to substrate capacitance, so every comparator bench adds it on
+fol_hold and fol_dac. Each follower has two wells of 5.27 by 12.31 um (129.7 um2 and 70.3 um of
+edge in all), 42 fF at zero bias with the kit's 0.07 fF/um2 and 0.47 fF/um. At the follower's
+reverse bias of about 0.8 V this is taken as 32 fF on each.
+
+## Failures met on the way
+
+- Gate contacts of short fingers (nf 2, l 0.13 um) are drawn 0.08 um apart in Metal1 (M1.b). They
+  are now joined by one Metal1 bar.
+- The kit's gate Metal2 pad sits too close to the drain and source Metal2 of narrow devices
+  (M2.b). Gates are drawn without their via (viagate 0), and a Metal1 stub carries each gate
+  0.35 um up to its own via.
+- A 0.2 um Metal1 stub gave 0.005 um of enclosure around Via1 (V1.c). Stubs are 0.26 um wide.
+- The 0.3 um PMOS left Metal1 islands under the minimum area (M1.d). Devices narrower than 0.5 um
+  get a short Metal1 extension below each contact.
+- A Metal2 stub that started exactly at a Via1 lacked its end cap (M2.c1). The tie hooks add a
+  pad around the via.
+- Magic writes rppd without EXTBlock, so LVS saw no resistor. Neither the cifout rule nor a
+  MASKHINTS_EXTBLOCK property produced the layer. The script now writes a one-rectangle GDS cell on
+  111/0, reads it with `gds readonly true` and places it, so the layer is copied into the output.
+
+## Latch balance
+
+The first drawn latch routed every latch net to a spine at the left edge, so the tracks of the a
+and b sides had different neighbours and lengths. We measured the offset with a scratch deck that
+ramps hold - dac from -span to +span and back over 200 clocked decisions, with the inputs driven
+through 100 Ohm, and took the mean of the two points where set flips. The schematic flips within
+10 uV of zero. The extracted first cut did not flip at all within +-27 mV at typ, so every
+decision went to the same side.
+
+Evening out the coupling capacitances of the extracted netlist showed the cause. With every
+mirrored pair evened, the offset fell to 20 uV. Evening the couplings of lat_a and lat_b alone
+gave -0.48 mV, and evening node_a and node_b alone left it beyond 5 mV. The worst single terms
+were lat_b to set (6.2 fF against 0.15 fF for lat_a to reset), node_a to strong_tail (22.8 fF
+against 8.0 fF) and node_b to lat_a (5.8 fF against 1.6 fF).
+
+The mirrored latch brought the pairs within about 0.2 fF. The offset turned out to be very
+sensitive to what is left, about 2 mV per fF on lat_a or lat_b, because the kickback of the
+latch pulls pre_hold and pre_dac down by about 0.5 V at the decision and the preamplifier gain
+does little at that instant. Giving the lat spines one length moved the offset from -190 uV to
++310 uV at typ. The node pair in the input row cannot be mirrored exactly, because one of its two
+tracks lies nearer the tie strip (about 0.17 fF more to vss), so the track nearer the tie is given
+to node_b, which offsets the remaining preamplifier imbalance.
+
+| Extracted, typ_1p20V_27C | First cut | Now |
+|---|---|---|
+| node_a, node_b | 50.7 fF, 41.9 fF | 35.2 fF, 35.3 fF |
+| lat_a, lat_b | 30.2 fF, 32.8 fF | 31.7 fF, 31.7 fF |
+| set, reset | 29.8 fF, 26.9 fF | 17.5 fF, 17.5 fF |
+| Offset at typ_1p20V_27C | beyond 27 mV | -70 uV |
+| Offset at slow_1p08V_m40C | | -40 uV |
+
+The offset figures have a resolution of 20 uV. The ports keep their labels and positions.
+
+## Resistors
+
+The loads are two strips of 37.36 um each and the bias resistor 24 strips of 36.24 um. Every extra
+pair of heads adds about 140 Ohm, so the strips are shortened to keep each resistor at its
+schematic value. LVS merges the series strips and compares 74.72 um with 75 um and 869.76 um with
+876 um, within its 1%.
+- comparator_noise switched the load noise off with alter lines on xrlh and xrld, which do not exist
+  in the extracted netlist, where devices are numbered. The load part is now found by its nodes.
+  A test current into pre_hold and then pre_dac gives each load's resistance (the real part of the
+  node impedance at 1 kHz) and its transfer to the output, and the load part is 4kT/R times the
+  squared transfer, integrated over the noise band. On the schematic at typ (13.3 um capacitors) it
+  gave 29.7 uV, where the former switch-off method gave 28.8 uV without the well capacitors. The
+  two were not compared on one deck.
+- A vector made in the operating-point plot could not be read from the later ac plots by its plot
+  name. The thermal factor is now passed on as a variable.
+
+## Open points
+
+- On the extraction, comparator_decision makes no wrong decision, but its late time at
+  slow_1p08V_m40C is 6.67 ns against the 5 ns of comparator_decision_time (1.70 ns on the
+  schematic). The latch nets carry about 31 to 35 fF of wiring, which slows regeneration.
+- The preamplifier outputs still differ in their wiring (pre_dac has 4.3 fF to nbias and 3.4 fF
+  to vdd that pre_hold lacks), which is worth about 90 uV of offset at typ.
+- The residual offset was not measured at fast_1p32V_85C.
+- The shields add about 16 fF of constant capacitance on dac, and the mirrored latch 1.5 fF more
+  (40.4 fF in all at typ).
+- The well capacitance is an estimate in the benches, not extracted.
+- The load noise part assumes thermal noise only, which holds for the kit's rppd.
+
+## Decision time at the slow corner
+
+After the latch was mirrored, comparator_decision on the extraction makes no wrong decision, but its
+late time is 6.67 ns at slow_1p08V_m40C against the 5 ns of comparator_decision_time (2.77 ns at
+typ, 1.93 ns at fast, 1.70 ns at slow on the schematic). Single decisions at slow on a copy of the
+extracted netlist, with +0.3 mV on the inputs, took 3.79 ns as extracted, 2.58 ns with the
+capacitance on lat_a and lat_b halved, 3.25 ns with node_a and node_b halved, and 2.56 ns with the
+cross-coupled pair twice as wide. Of lat_a's 31.7 fF the largest terms are node_a 6.5 fF, lat_b
+6.2 fF, vss 5.2 fF, strong_tail 5.0 fF and vdd 4.6 fF. The lat_a and lat_b gate tracks run the
+full width of both gate channels while their stubs reach only about half of it, so the next step is
+to shorten them symmetrically and widen xmna and xmnb to 2 um a finger (the row height stays). It
+is not built yet, and the row is listed as pending.
