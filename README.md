@@ -25,15 +25,22 @@ A conversion takes 100 cycles of the 10 MHz clock, and the input range is 0 to v
 
 ## Results
 
-Every block and the analog core are now drawn, and every bench simulates their extracted netlists
-(capacitance only). The table below still holds the schematic figures of the clean-clone CI run of
-commit f9ecc62. Single-corner runs of the drawn design, made with `signoff sim signoff/grisar.toml`
-on the tree of the layout commit, gave: convert_corners 0.25 LSB at slow_1p08V_m40C (trimmed),
-ratio_trimmed 0.001% and 0.027% for two samples at fast_1p32V_85C, swap_test_error 26.1 uV at typ
-and 48.4 uV at slow (over its 45 uV limit, pending), reload_injection 0.136 LSB at typ and 0.162 LSB
-at slow, dac_settling 0.022 LSB at typ and 0.005 LSB at slow, hold_droop 0.130 LSB at typ. The
-comparator's late decision time on its extraction is 6.67 ns at slow against 5 ns (pending). The
-clean-clone CI run of the layout commit repeats every row at every corner on the extraction.
+Every block and the analog core are drawn, and every bench simulates their extracted netlists
+(capacitance only); the kit cells of grisar_core stay schematic. The clean-clone `.ci/run` of commit
+fb0d4a7 (88.3 minutes wall, 626 CPU minutes on 8 cores) gave, on the extraction: convert_typ
+0.25 LSB, convert_corners 0.75 LSB at fast, cal_cycles 376, power_analog 32.6 uA, ratio_trimmed
+within 0.073% over all 24 samples, comparator_noise 141.8 uV at fast, dac_capacitance 0.66 fF,
+hold_droop 0.130 LSB at typ, reload_injection 0.136 LSB, dac_settling 0.005 LSB, margins 0.44 ns,
+50.39 ns and 49.18 ns, copy_pulses 0, comparator_decisions 0, kit_rule_latchup 0 and
+kit_rule_wide_spacing 0. Two rows missed and are pending: swap_test_error 48.4 uV at slow against
+45, and comparator_decision_time 6.66 ns at slow against 5. That run ended SIGNOFF FAIL on
+grisar.toml only because the pending row of ratio_trimmed no longer had anything failing under it;
+the next commit removes that row and changes nothing else that a bench reads, and it has not been
+through CI. Because grisar.toml failed, that CI run stopped before grisar_analog.toml, sampler.toml,
+serial_dac.toml and trim_array.toml; those were run by hand during the work (serial_dac and
+trim_array to SIGNOFF PASS, grisar_analog DRC, LVS, extraction and core_ratio_mid at the three
+corners, sampler DRC, LVS, extraction and sampler_tracking at slow and fast after its last change).
+The table below is still the schematic run of commit f9ecc62.
 
 | Row | Limit | Worst | Where | From | Status |
 |---|---|---|---|---|---|
