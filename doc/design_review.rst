@@ -101,8 +101,10 @@ Second review
      - serious
      - No bench simulates the assembled extracted core, whose wires between the blocks carry
        c1, dac and hold.
-     - Draw and extract the assembled core and run adc_cal on it.
-     - Not built yet, so convert_typ on the extracted core is pending.
+     - The core of the four blocks and their hold, dac, c1 and vin wiring is drawn
+       (layout/grisar_analog.tcl) and extracted, and grisar.toml simulates adc_cal and the trim
+       searches on its flat extraction.
+     - Clean-clone CI run of fb0d4a7: convert_typ 0.25 LSB on the extracted core.
    * - S3
      - serious
      - Nine votes on one held sample average only the comparator noise, not the sampled kT/C
@@ -262,5 +264,6 @@ each finding with what was done about it.
      - serious
      - grisar_core holds kit cells beside the four blocks, so a drawn core of the blocks alone
        cannot match it in LVS.
-     - Not done yet. It comes with the drawn core.
-     - Pending (extracted_core).
+     - grisar_core is split into the drawn analog core grisar_analog and a schematic driver level
+       with the 16 kit cells, simulated as transistors from the kit's netlists.
+     - signoff/grisar_analog.toml: DRC, LVS and extraction of the core, and row core_ratio_mid.

@@ -4,6 +4,10 @@ set ports(sampler) {vin hold sample vdd vss}
 set ports(serial_dac) {vref vin c1 dac hold c1_ref c1_gnd c2_ref c2_gnd share copy tie vdd vss}
 set ports(trim_array) {c1 trim0 trim1 trim2 trim3 trim4 trim5 vdd vss}
 set ports(comparator) {hold dac latch out vdd vss}
+set supply_layer(sampler) metal3
+set supply_layer(serial_dac) metal3
+set supply_layer(trim_array) metal1
+set supply_layer(comparator) metal4
 
 # Each block's origin in the core, in um
 set place(serial_dac) {0 0}
@@ -121,8 +125,8 @@ foreach bit {0 1 2 3 4 5} {
 }
 port_label out comparator out metal4
 foreach block $blocks {
-    port_label vdd $block vdd [expr {$block eq "comparator" ? "metal4" : $block eq "trim_array" ? "metal1" : "metal3"}]
-    port_label vss $block vss [expr {$block eq "comparator" ? "metal4" : $block eq "trim_array" ? "metal1" : "metal3"}]
+    port_label vdd $block vdd $supply_layer($block)
+    port_label vss $block vss $supply_layer($block)
 }
 
 select top cell

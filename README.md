@@ -94,23 +94,19 @@ Two commands set up and run everything on a fresh machine:
 | `make typical` | builds the sequencer and runs the whole ADC at typ_1p20V_27C: reset, calibration and four conversions, printing the trim code and the four codes |
 | `make crossings` | runs the shortest bench of each block at the four crossings of the specification's ranges in bench/crossings.toml, outside CI (see the note on the corner crossings) |
 
-Run times of one bench at one corner on one ngspice thread, from the `signoff sim` runs above (CPU
-minutes as `time` reported them):
+Run times of one bench at one corner on one ngspice thread on the extracted design, from the folders of
+the clean-clone CI run of commit fb0d4a7 (minutes from a run's deck to its last file):
 
-| Bench | CPU minutes a run | Note |
+| Bench | Minutes a run | On the schematic (CPU minutes, earlier runs) |
 |---|---|---|
-| adc_cal | 27.2 at typ, 27.6 at fast, 23.3 at slow | the slow figure is from before the comparator revision and the share delay cell |
-| trimmed | 17.5 at slow | trim search and the loaded full circuit, before the comparator revision |
-| ratio_mismatch | about 8.5 a sample | 68.6 for eight samples at fast |
-| swap_test | 1.4 | |
-| hold_droop | about 13 | |
-| dac_reload | about 4 | |
-| comparator_noise, comparator_cap, comparator_decision, comparator_known | under 2 each | |
+| adc_cal | 40 at typ, 39 at slow, 41 at fast | 27.2 at typ |
+| trimmed | 33 at typ | 17.5 at slow |
+| ratio_mismatch | about 13 a sample | about 8.5 a sample |
+| hold_droop | 16 at fast | about 13 |
 
 One adc_cal run is far over the plan's 10 CPU minutes, and the item is in signoff/pending with its
-attempts. The three corners of adc_cal run in parallel in CI. The clean-clone CI run of commit
-f9ecc62 took 61.7 minutes on 8 cores (452 CPU minutes), measured with `time` around `.ci/run`,
-against 28.4 minutes before this work. The 24 ratio_mismatch samples take most of it.
+attempts. That CI run took 88.3 minutes on 8 cores (626 CPU minutes), measured with `time` around
+`.ci/run`, against 61.7 minutes for commit f9ecc62 on the schematic.
 
 ## Blocks
 
