@@ -33,9 +33,12 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in signoff/, whole; the limits file is included by grisar.toml.
+# All of them run even when one fails, and the target fails at the end naming each
+# configuration whose run did not end in SIGNOFF PASS.
 signoff: rtl layout
-	@set -e; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
-	  echo "signoff run $$config"; signoff run $$config; done
+	@failed=""; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+	  echo "signoff run $$config"; signoff run $$config || failed="$$failed $$config"; done; \
+	if [ -n "$$failed" ]; then echo "signoff failed for:$$failed"; exit 1; fi
 
 test: unit signoff
 

@@ -34,8 +34,10 @@ xenable_buf enable enable_in vdd 0 sg13g2_buf_2
 xlatch_gate latch clock enable vdd 0 sg13g2_nor2b_2
 
 * HOLD
-* Hold sits on Cs, fed through a resistor whose time constant (0.23 us) is far longer than a
-* decision, so kickback stays on the capacitor as it does on the floating hold node.
+* Hold is set on Cs through a switch that closes for the first 1.5 us of every settled step and
+* then leaves hold floating, as the sampler does, through the decisions and the dac jumps. A fixed
+* resistor let hold relax towards its source while dac sat vref/2 away, so the return of dac left
+* hold short of its level at the decision, which a floating hold does not do.
 vhold_source hold_source 0 pwl(0 {common+sign0*delta/2}
 + {step+20n} {common+sign0*delta/2} {step+21n} {common+sign1*delta/2}
 + {2*step+20n} {common+sign1*delta/2} {2*step+21n} {common+sign2*delta/2}
@@ -43,7 +45,15 @@ vhold_source hold_source 0 pwl(0 {common+sign0*delta/2}
 + {4*step+20n} {common+sign3*delta/2} {4*step+21n} {common+sign4*delta/2}
 + {5*step+20n} {common+sign4*delta/2} {5*step+21n} {common+sign5*delta/2}
 + {6*step+20n} {common+sign5*delta/2} {6*step+21n} {common+sign6*delta/2})
-rhold hold_source hold 230k
+vhold_switch hold_switch 0 pwl(0 1 {1.5u} 1 {1.5u+1n} 0
++ {step+30n} 0 {step+31n} 1 {step+1.5u} 1 {step+1.5u+1n} 0
++ {2*step+30n} 0 {2*step+31n} 1 {2*step+1.5u} 1 {2*step+1.5u+1n} 0
++ {3*step+30n} 0 {3*step+31n} 1 {3*step+1.5u} 1 {3*step+1.5u+1n} 0
++ {4*step+30n} 0 {4*step+31n} 1 {4*step+1.5u} 1 {4*step+1.5u+1n} 0
++ {5*step+30n} 0 {5*step+31n} 1 {5*step+1.5u} 1 {5*step+1.5u+1n} 0
++ {6*step+30n} 0 {6*step+31n} 1 {6*step+1.5u} 1 {6*step+1.5u+1n} 0)
+shold hold_source hold hold_switch 0 hold_switch_model
+.model hold_switch_model sw vt=0.5 ron=10k roff=1e15
 xcs hold 0 cap_cmim w=25.8u l=25.8u
 
 * DAC

@@ -4,7 +4,10 @@ Swap ratio of the drawn analog core at trim code 32
 * A third share then adds C1 at vref to C2 still floating at V2, as a conversion step does. What C2
 * carries into it, V3 - V1, is compared with the weight C2/(C1+C2) that V1 and V2 give.
 .param precharge=50n sharing=100n
-.param edge=0.2n skew=1n reset=100n
+* The first share waits 6 us for the comparator bias, which starts from zero with uic and takes
+* over 4 us at slow_1p08V_m40C. While pbias still moves, the dac follower's input capacitance takes
+* charge from dac long after a share.
+.param edge=0.2n skew=1n reset=6u
 .param start1={reset}
 .param start2={reset + precharge + sharing + 20n}
 .param start3={start2 + precharge + sharing + 20n}

@@ -195,9 +195,13 @@ each finding with what was done about it.
        search and from vref in the other. At slow_1p08V_m40C that left -1125 uV in the swap-test
        term and a trimmed ratio of 0.49% to 0.63%.
      - Two share cycles a pass, copy closed only from the middle of the first to the middle of the
-       second, passes 3, 1 and 1 (376 cycles). See the note on copy settling.
+       second, passes 3, 1 and 1 (376 cycles). See the note on copy settling. On the drawn core
+       the first search still ran on a comparator bias that took over 4 us to settle, which left
+       48.4 uV at slow_1p08V_m40C. The bias reference now carries about 2.4 uA and settles within
+       the wait cycles, and a padding capacitor on dac puts the mid code at balance. See the note
+       on bias start-up.
      - swap_test (row swap_test_error, at most 45 uV) and ratio_mismatch (row ratio_trimmed) at
-       every corner.
+       every corner, and row comparator_bias_settle in signoff/comparator.toml.
    * - C2
      - serious
      - comparator_noise left the StrongARM latch out.
@@ -210,6 +214,8 @@ each finding with what was done about it.
      - comparator_decision had no row, and its failure count took the set-reset latch's old state
        as a decision.
      - A decision counts only when exactly one of set and reset is high on the expected side.
+       Hold floats on Cs through the decisions, as on the product, instead of relaxing through a
+       resistor while dac sits away (see the note on the comparator benches).
      - Rows comparator_decisions and comparator_decision_time at every corner.
    * - C4
      - moderate

@@ -258,20 +258,23 @@ proc fingers {prefix count type w l a b order} {
 # LATCH
 # The StrongARM, its output inverters and the set-reset latch are mirrored about one axis, the
 # a side left and the b side right, with equal slots in both halves of every channel. The spines
-# of each pair of latch nets sit at equal distances either side of the axis. The lat_a and lat_b gate tracks
-# run the full width in the opposite order in the two rows, so each of them sees latch on one
-# side and the same stub lengths overall. Mirrored devices with an odd finger count have drain
-# and source swapped, so their contacts mirror too.
+# of each pair of latch nets sit at equal distances either side of the axis, with an empty slot
+# between neighbours, because spine coupling from lat_a and lat_b to node_a, node_b, strong_tail
+# and set slows the regeneration. Mirrored devices with an odd finger count have drain and source
+# swapped, so their contacts mirror too.
 set axis [expr {$left + 26.5}]
 set half 9.0
 set reach 6.5
-foreach {net offset} {strong_tail 0 lat_a -0.6 lat_b 0.6 node_a -1.2 node_b 1.2 set -1.8 reset 1.8
-                      q_n -2.4 q 2.4} {
+foreach {net offset} {strong_tail 0 lat_a -1.2 lat_b 1.2 node_a -2.4 node_b 2.4 set -3.6 reset 3.6
+                      q_n -4.8 q 4.8} {
     spine $net [expr {$axis + $offset}] 0.3
 }
 
+# Gate tracks that reach only as far as their own stubs
+set trimmed {lat_a lat_b}
+
 # Rows of mirrored devices. Channel slots are {left right} pairs, and a net named on both sides
-# runs the full width of the row. Devices are listed from the axis outward.
+# runs the full width of the row unless it is trimmed. Devices are listed from the axis outward.
 proc mirrored {name kind y sdnets gatenets center left right} {
     set channels {}
     foreach {group nets} [list sd $sdnets g $gatenets] {
@@ -330,6 +333,7 @@ proc mirrored {name kind y sdnets gatenets center left right} {
         lassign [dict get $channels $group] l r
         foreach a $l b $r {
             if {$a eq $b && $a ne "gap"} {
+                if {$a in $::trimmed} continue
                 foreach side {l r} {
                     reach "${name}_$group$side $a" [expr {$::axis - $span}]
                     reach "${name}_$group$side $a" [expr {$::axis + $span}]
@@ -355,15 +359,15 @@ set y 0.6
 set y [mirrored dn ptap $y {
     vss strong_tail {node_a node_b} vss.1 {lat_a lat_b} vss.2 {set reset} {q_n q} gap gap {out gap}
 } {
-    latch lat_a lat_b vss {set reset} q_n q gap dac
+    latch lat_a vss lat_b q_n q {set reset} gap dac
 } {xmlt nmos 2 0.13 2 strong_tail latch vss} {
-    {xmna nmos 1 0.13 2 lat_a lat_b node_a}
+    {xmna nmos 2 0.13 2 lat_a lat_b node_a}
     {xmsn nmos 1 0.13 1 set lat_a vss}
     {xmnn1 nmos 0.5 0.13 1 q_n set vss}
     {xmnn2 nmos 0.5 0.13 1 q_n q vss}
     {xmon nmos 0.5 0.13 1 out q_n vss}
 } {
-    {xmnb nmos 1 0.13 2 lat_b lat_a node_b}
+    {xmnb nmos 2 0.13 2 lat_b lat_a node_b}
     {xmrn nmos 1 0.13 1 reset lat_b vss}
     {xmqn1 nmos 0.5 0.13 1 q reset vss}
     {xmqn2 nmos 0.5 0.13 1 q q_n vss}
@@ -372,9 +376,9 @@ set y [mirrored dn ptap $y {
 set y [mirrored dp ntap $y {
     vdd {node_a node_b} vdd.1 {lat_a lat_b} vdd.2 {set reset} {qn_mid q_mid} {q_n q} gap {out gap} gap
 } {
-    latch lat_b lat_a vss {set reset} q q_n
+    latch lat_b vss lat_a q q_n {set reset}
 } {} {
-    {xmpa pmos 1 0.13 1 lat_a lat_b vdd}
+    {xmpa pmos 1 0.13 2 lat_a lat_b vdd}
     {xmra pmos 1 0.13 1 lat_a latch vdd}
     {xmrc pmos 1 0.13 1 node_a latch vdd}
     {xmsp pmos 0.3 0.13 1 set lat_a vdd}
@@ -382,13 +386,34 @@ set y [mirrored dp ntap $y {
     {xmnp2 pmos 1 0.13 1 q_n q qn_mid}
     {xmop pmos 1 0.13 1 out q_n vdd}
 } {
-    {xmpb pmos 1 0.13 1 lat_b lat_a vdd}
+    {xmpb pmos 1 0.13 2 lat_b lat_a vdd}
     {xmrb pmos 1 0.13 1 lat_b latch vdd}
     {xmrd pmos 1 0.13 1 node_b latch vdd}
     {xmrp pmos 0.3 0.13 1 reset lat_b vdd}
     {xmqp1 pmos 1 0.13 1 q_mid reset vdd}
     {xmqp2 pmos 1 0.13 1 q q_n q_mid}
 }]
+
+# The lat_a and lat_b gate tracks lie on either side of a vss track, in the opposite order in the
+# two rows, and end at their last stub. Both rows get the same extents, mirrored between the two
+# nets, so each net has the same neighbours over the same length. Their coupling to each other
+# counts twice in the regeneration.
+set far 0
+set near 0
+foreach name {dn dp} {
+    foreach {net lower upper} {lat_a far near lat_b near far} {
+        lassign [dict get $reaches "${name}_gl $net"] low
+        lassign [dict get $reaches "${name}_gr $net"] - high
+        set $lower [expr {max([set $lower], $axis - $low)}]
+        set $upper [expr {max([set $upper], $high - $axis)}]
+    }
+}
+foreach name {dn dp} {
+    reach "${name}_gl lat_a" [expr {$axis - $far}]
+    reach "${name}_gr lat_a" [expr {$axis + $near}]
+    reach "${name}_gl lat_b" [expr {$axis - $near}]
+    reach "${name}_gr lat_b" [expr {$axis + $far}]
+}
 
 # LATCH INPUT PAIR
 # Two-finger devices in ABBA order, so every device and the whole row are symmetric. The shared
@@ -414,7 +439,7 @@ set y [stripe pp ptap $y {pre_hold vss pre_dac gap tail nbias pbias} \
     [list {xdpp_1 nmos 10 2.5 1 vss vss vss}] \
     [list {xmtl nmos 3 2 3 tail nbias vss}] \
     [list {xmnbias nmos 2 2 1 nbias nbias vss}] \
-    [list {xmnp nmos 0.7 2 1 pbias nbias vss}]]]
+    [list {xmnp nmos 2.2 2 1 pbias nbias vss}]]]
 
 # FOLLOWERS
 # Four wells, each tied to its own follower source, hold, dac, dac and hold from the left. Every
@@ -449,7 +474,7 @@ set y [stripe cs2 ntap $y {fol_hold vdd fol_dac gap pbias} {vdd pbias} [concat \
     [list {xdcs_2 pmos 10.5 4 1 vdd vdd vdd}] \
     [fingers xms2 8 pmos 10.5 4 $a $b swap] \
     [list {xdcs_3 pmos 10.5 4 1 vdd vdd vdd}] \
-    [list {xmpbias pmos 8 4 1 pbias pbias vdd}]]]
+    [list {xmpbias pmos 8 4 4 pbias pbias vdd}]]]
 set ring_top [expr {$y - 0.6}]
 
 # GUARD RING

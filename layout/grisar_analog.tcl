@@ -15,6 +15,9 @@ set place(trim_array) {-72 20}
 set place(sampler) {100 -60}
 set place(comparator) {142 -15}
 
+# Side of the dac padding MIM, in um
+set pad_size 4.0
+
 proc rect {layer x1 y1 x2 y2} {
     box [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
     paint $layer
@@ -74,6 +77,23 @@ lassign [pin comparator dac] cx cy
 rect metal7 [expr {$sx - 0.5}] [expr {$cy - 1.5}] [expr {$cx + 1.0}] [expr {$cy + 1.5}]
 stack_at dac_down metal4 metal7 $cx $cy
 
+# DAC PADDING
+# A small MIM on dac in the gap beside the comparator, its top plate taken up to the dac run on
+# TopMetal2 and its bottom plate on its own vss piece. It brings the swap ratio at trim code 32 to
+# balance at typical once the trim array's wiring and junctions load c1.
+set pad_x [expr {$sx + 7.3}]
+set pad_y [expr {$cy + 6.5}]
+box values ${pad_x}um ${pad_y}um ${pad_x}um ${pad_y}um
+magic::gencell sg13g2::cap_cmim dac_pad w $pad_size l $pad_size
+select cell dac_pad
+lassign [box values] x1 y1 x2 y2
+move to [expr {$pad_x - ($x2 - $x1) / 2.0}]um [expr {$pad_y - ($y2 - $y1) / 2.0}]um
+set pad_corner [list [expr {$pad_x - ($x2 - $x1) / 2.0}] [expr {$pad_y - ($y2 - $y1) / 2.0}]]
+select clear
+rect metal7 [expr {$pad_x - 1.2}] $cy [expr {$pad_x + 1.2}] [expr {$pad_y + 1.2}]
+box [expr {$pad_x - 0.95}]um [expr {$pad_y - 0.95}]um [expr {$pad_x + 0.95}]um [expr {$pad_y + 0.95}]um
+paint via6
+
 # HOLD
 # Hold leaves the DAC's switch block on Metal3, drops on Metal4 to the via stack on the top plate
 # of Cs, and runs below the DAC and up the channel beside the comparator, away from every dac
@@ -128,6 +148,10 @@ foreach block $blocks {
     port_label vdd $block vdd $supply_layer($block)
     port_label vss $block vss $supply_layer($block)
 }
+lassign $pad_corner x y
+box [expr {$x + 0.1}]um [expr {$y + 0.1}]um [expr {$x + 0.3}]um [expr {$y + 0.3}]um
+label vss c metal5
+port make
 
 select top cell
 gds write build/gds/grisar_analog

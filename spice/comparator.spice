@@ -5,8 +5,8 @@
 * resistor corners and the pair keeps its drain headroom when fully steered.
 xrb vdd nbias vss rppd w=0.5u l=876u                                                                                    ; 450 kOhm, 2 uA
 xmnbias nbias nbias vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xmnp pbias nbias vss vss sg13_lv_nmos w=0.7u l=2u ng=1 as=0.203p ad=0.203p ps=1.98u pd=1.98u                            ; 0.8 uA into the PMOS reference
-xmpbias pbias pbias vdd vdd sg13_lv_pmos w=8u l=4u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
+xmnp pbias nbias vss vss sg13_lv_nmos w=2.2u l=2u ng=1 as=0.638p ad=0.638p ps=4.98u pd=4.98u                            ; about 2.4 uA, so pbias settles within the 16 wait cycles from power-up
+xmpbias pbias pbias vdd vdd sg13_lv_pmos w=32u l=4u ng=4 as=9.28p ad=9.28p ps=64.58u pd=64.58u                       ; four fingers, so the followers keep their current
 
 * INPUT FOLLOWERS
 * Each follower sits in its own n-well tied to its source. The gate area trades offset against
@@ -38,10 +38,10 @@ xcpd pre_dac vss cap_cmim w=10.2u l=10.2u
 xmlt strong_tail latch vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 xmia node_a pre_dac strong_tail vss sg13_lv_nmos w=32u l=2u ng=8 as=9.28p ad=9.28p ps=64.58u pd=64.58u                  ; large for offset and kT/C on node_a and node_b
 xmib node_b pre_hold strong_tail vss sg13_lv_nmos w=32u l=2u ng=8 as=9.28p ad=9.28p ps=64.58u pd=64.58u
-xmna lat_a lat_b node_a vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xmnb lat_b lat_a node_b vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xmpa lat_a lat_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xmpb lat_b lat_a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xmna lat_a lat_b node_a vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.16p ad=1.16p ps=8.58u pd=8.58u                         ; wide against the wiring load on lat_a and lat_b
+xmnb lat_b lat_a node_b vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xmpa lat_a lat_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.58p ad=0.58p ps=4.58u pd=4.58u                             ; two fingers give lat_a and lat_b equal stub counts in both rows
+xmpb lat_b lat_a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xmra lat_a latch vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xmrb lat_b latch vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xmrc node_a latch vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u

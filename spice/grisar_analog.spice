@@ -12,4 +12,7 @@ xdac vref vin c1 dac hold c1_ref c1_gnd c2_ref c2_gnd share copy tie vdd vss ser
 xtrim c1 trim0 trim1 trim2 trim3 trim4 trim5 vdd vss trim_array
 xcomparator hold dac latch out vdd vss comparator
 
+* PADDING
+xcpad dac vss cap_cmim w=4u l=4u                          ; about 27 fF, balances the swap ratio at trim code 32 at typical
+
 .ends grisar_analog

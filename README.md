@@ -32,15 +32,19 @@ fb0d4a7 (88.3 minutes wall, 626 CPU minutes on 8 cores) gave, on the extraction:
 within 0.073% over all 24 samples, comparator_noise 141.8 uV at fast, dac_capacitance 0.66 fF,
 hold_droop 0.130 LSB at typ, reload_injection 0.136 LSB, dac_settling 0.005 LSB, margins 0.44 ns,
 50.39 ns and 49.18 ns, copy_pulses 0, comparator_decisions 0, kit_rule_latchup 0 and
-kit_rule_wide_spacing 0. Two rows missed and are pending: swap_test_error 48.4 uV at slow against
-45, and comparator_decision_time 6.66 ns at slow against 5. That run ended SIGNOFF FAIL on
-grisar.toml only because the pending row of ratio_trimmed no longer had anything failing under it;
-the next commit removes that row and changes nothing else that a bench reads, and it has not been
-through CI. Because grisar.toml failed, that CI run stopped before grisar_analog.toml, sampler.toml,
-serial_dac.toml and trim_array.toml; those were run by hand during the work (serial_dac and
-trim_array to SIGNOFF PASS, grisar_analog DRC, LVS, extraction and core_ratio_mid at the three
-corners, sampler DRC, LVS, extraction and sampler_tracking at slow and fast after its last change).
-The table below is still the schematic run of commit f9ecc62.
+kit_rule_wide_spacing 0. It missed swap_test_error (48.4 uV at slow against 45) and
+comparator_decision_time (6.66 ns at slow against 5), and its calibrations ended on trim codes 18
+to 20.
+
+Since then the comparator's latch tracks were cut to their stubs with a wider cross-coupled pair,
+its bias reference was made stronger so that it settles within the wait cycles, and a 27 fF
+padding capacitor on dac puts the trim's mid code at balance (see the notes on the comparator
+layout and on bias start-up). One bench at a time on the extraction (`signoff sim CONFIG BENCH
+--corner C`) then gave swap_test_error 26.1, 25.9 and 41.0 uV at slow, typ and fast,
+comparator_decision_time 3.50, 2.02 and 1.50 ns with no wrong decision, comparator_noise 107.8,
+128.2 and 145.5 uV, comparator_bias_settle 1.22, 1.06 and 0.95 us, and dac_capacitance 0.67 fF at
+fast. The table below is still the schematic run of commit f9ecc62; the CI log of this commit has
+every row on the extraction.
 
 | Row | Limit | Worst | Where | From | Status |
 |---|---|---|---|---|---|
@@ -89,7 +93,7 @@ Two commands set up and run everything on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `.ci/run` | installs the Python packages (numpy, matplotlib, pytest) and any missing system package, builds the sequencer and runs the test command `make test`, which runs the Python tests and then `signoff run` on each configuration in signoff/ |
+| `.ci/run` | installs the Python packages (numpy, matplotlib, pytest) and any missing system package, builds the sequencer and runs the test command `make test`, which runs the Python tests and then `signoff run` on each configuration in signoff/, all of them even when one fails, and fails at the end naming each configuration that did not end in SIGNOFF PASS |
 | `make layout` | runs the Magic script of each block and of the core, writing build/gds/ |
 | `make typical` | builds the sequencer and runs the whole ADC at typ_1p20V_27C: reset, calibration and four conversions, printing the trim code and the four codes |
 | `make crossings` | runs the shortest bench of each block at the four crossings of the specification's ranges in bench/crossings.toml, outside CI (see the note on the corner crossings) |

@@ -35,3 +35,19 @@ latch-noise run.
 - A 20/20 um cap_cmim reads its own value (603.2 fF at typical) to four digits. Two 38.8 kOhm rppd
   loads into 1 pF give kT/C within 0.23%, so the kit's poly resistors make noise in .noise, and the
   alter lines of comparator_noise switch it off completely.
+
+## Hold relaxing during the dac jumps
+
+comparator_decision set hold on Cs through a fixed 230 kOhm (0.23 us). After each jump dac sits
+vref/2 away for 0.8 us, about 3.5 time constants, so hold relaxed back to its source from the kick
+that the jump coupled onto it, and the return of dac then kicked it about 0.2 mV below its level
+just before the single decision. On the product hold floats through the whole conversion, and a
+capacitive kick goes back when dac does. On the extracted comparator with the faster bias of the
+note on bias start-up, two decisions after a jump came out wrong at slow_1p08V_m40C (hold - dac was
+0.14 mV instead of 0.3 mV at the latch edge, from a copy of that run's deck saving hold, dac and
+the comparator's inner nodes); with the former bias hold - dac was 0.23 mV and the decisions were
+right.
+
+Hold is now set through an ideal switch that closes for the first 1.5 us of every settled step and
+leaves hold floating through the decisions and the jumps, so kickback and coupling stay on Cs as
+they do on the product.

@@ -10,12 +10,12 @@ latch rows have their own tie strips.
 
 The StrongARM latch, its output inverters and the set-reset latch are mirrored about one vertical
 axis, with the a side on the left and the b side on the right. The latch nets (strong_tail,
-node_a and node_b, lat_a and lat_b, set and reset, q_n and q) have short Metal4 spines next to the
-axis, placed in mirrored pairs and drawn to the same length. Every channel of these rows holds the
-same slots in both halves. The lat_a and lat_b gate tracks run the full width in the opposite order
-in the NMOS and PMOS rows, so each of them lies next to latch in one row. The latch input pair is
-eight two-finger devices in ABBA order, with node_a or node_b on the shared middle diffusion, so
-neighbouring devices and the dummies face strong_tail only.
+node_a and node_b, lat_a and lat_b, set and reset, q_n and q) have short Metal4 spines near the
+axis, 1.2 um apart, placed in mirrored pairs and drawn to the same length. Every channel of these
+rows holds the same slots in both halves. The lat_a and lat_b gate tracks lie on either side of a
+vss track, in the opposite order in the NMOS and PMOS rows, and end at their last stub. The latch
+input pair is eight two-finger devices in ABBA order, with node_a or node_b on the shared middle
+diffusion, so neighbouring devices and the dummies face strong_tail only.
 
 The followers sit in four n-well islands, hold, dac, dac and hold from the left. Each island holds
 one follower finger and one dummy, so both followers have the same well area and edge and share a
@@ -27,7 +27,7 @@ shields on Metal4, tied to every vss track they cross. In each channel the two n
 a vss or vdd track between them, and bias tracks are kept one empty slot away from the follower
 and preamplifier tracks.
 
-The block is 16,028 um2 and passes DRC, LVS and pex.
+The block is 16,902 um2 and passes DRC, LVS and pex.
 
 ## Wiring
 
@@ -88,7 +88,7 @@ does little at that instant. Giving the lat spines one length moved the offset f
 tracks lies nearer the tie strip (about 0.17 fF more to vss), so the track nearer the tie is given
 to node_b, which offsets the remaining preamplifier imbalance.
 
-| Extracted, typ_1p20V_27C | First cut | Now |
+| Extracted, typ_1p20V_27C | First cut | Mirrored |
 |---|---|---|
 | node_a, node_b | 50.7 fF, 41.9 fF | 35.2 fF, 35.3 fF |
 | lat_a, lat_b | 30.2 fF, 32.8 fF | 31.7 fF, 31.7 fF |
@@ -116,26 +116,91 @@ schematic value. LVS merges the series strips and compares 74.72 um with 75 um a
 
 ## Open points
 
-- On the extraction, comparator_decision makes no wrong decision, but its late time at
-  slow_1p08V_m40C is 6.67 ns against the 5 ns of comparator_decision_time (1.70 ns on the
-  schematic). The latch nets carry about 31 to 35 fF of wiring, which slows regeneration.
 - The preamplifier outputs still differ in their wiring (pre_dac has 4.3 fF to nbias and 3.4 fF
   to vdd that pre_hold lacks), which is worth about 90 uV of offset at typ.
-- The residual offset was not measured at fast_1p32V_85C.
-- The shields add about 16 fF of constant capacitance on dac, and the mirrored latch 1.5 fF more
-  (40.4 fF in all at typ).
+- The shields add about 16 fF of constant capacitance on dac (40.2 fF in all at typ from
+  comparator_cap).
+- node_a and node_b still couple by 7.6 fF, mostly through their adjacent full-width tracks in the
+  input pair row, and lat_a keeps 4.4 fF to node_a. A scratch run at slow with the lat to node
+  coupling cut to 30% gained about 0.2 ns. The input row was left as it is, because its track
+  order holds the preamplifier balance.
+- A decision for dac above hold passes both NOR gates of the set-reset latch and reaches out about
+  0.5 ns later than the other sign at slow. Twice the width in the set-reset latch gained 0.3 ns
+  in a scratch run and was not drawn.
+- The systematic offset was measured on one extraction and one common mode (vref/2). Mismatch was
+  not simulated, so the 0.8 mV sigma budget was not checked here.
 - The well capacitance is an estimate in the benches, not extracted.
 - The load noise part assumes thermal noise only, which holds for the kit's rppd.
 
 ## Decision time at the slow corner
 
-After the latch was mirrored, comparator_decision on the extraction makes no wrong decision, but its
-late time is 6.67 ns at slow_1p08V_m40C against the 5 ns of comparator_decision_time (2.77 ns at
-typ, 1.93 ns at fast, 1.70 ns at slow on the schematic). Single decisions at slow on a copy of the
-extracted netlist, with +0.3 mV on the inputs, took 3.79 ns as extracted, 2.58 ns with the
-capacitance on lat_a and lat_b halved, 3.25 ns with node_a and node_b halved, and 2.56 ns with the
-cross-coupled pair twice as wide. Of lat_a's 31.7 fF the largest terms are node_a 6.5 fF, lat_b
-6.2 fF, vss 5.2 fF, strong_tail 5.0 fF and vdd 4.6 fF. The lat_a and lat_b gate tracks run the
-full width of both gate channels while their stubs reach only about half of it, so the next step is
-to shorten them symmetrically and widen xmna and xmnb to 2 um a finger (the row height stays). It
-is not built yet, and the row is listed as pending.
+After the latch was mirrored, comparator_decision on the extraction made no wrong decision, but its
+late time was 6.67 ns at slow_1p08V_m40C against the 5 ns of comparator_decision_time (2.77 ns at
+typ, 1.93 ns at fast, 1.70 ns at slow on the schematic). Of lat_a's 31.7 fF the largest terms were
+node_a 6.5 fF, lat_b 6.2 fF, vss 5.2 fF, strong_tail 5.0 fF and vdd 4.6 fF. The coupling between
+lat_a and lat_b counts twice, because the two nets move apart during regeneration. The lat_a and
+lat_b gate tracks ran the full width of both gate channels, although their stubs reach only about
+half of it, and they lay next to each other.
+
+We timed single decisions at slow with a scratch deck on copies of the extracted netlist. It drives
++-0.3 mV through 100 Ohm, alternates the sign every cycle so that out flips in every decision, and
+integrates the late time from the falling clock edge as the bench does. The extraction read
+6.48 ns, against 6.67 ns from the bench. The changes below were tried on the netlist first.
+
+| Scratch change on the mirrored extraction | Late time at slow |
+|---|---|
+| None | 6.48 ns |
+| lat_a to lat_b coupling moved to vss | 5.29 ns |
+| xmna and xmnb twice as wide | 5.37 ns |
+| xmpa and xmpb twice as wide | 5.62 ns |
+| xmlt twice as wide | 6.45 ns |
+| set-reset latch twice as wide | 6.12 ns |
+| lat_a to lat_b coupling moved to vss, xmna and xmnb twice as wide | 4.53 ns |
+| The same, with lat_a and lat_b to node_a, node_b and strong_tail cut to 30% | 3.86 ns |
+
+The latch is now drawn as follows.
+
+- The lat_a and lat_b gate tracks lie on either side of a vss track, with lat_a below in the NMOS
+  row and lat_b below in the PMOS row. They end at their last stub, with the same extents in both
+  rows and mirrored between the two nets. Above them q_n and q follow in the swapped order, so
+  lat_b meets q_n in one row and lat_a meets q in the other.
+- The latch spines are 1.2 um apart, with an empty slot between neighbours.
+- xmna and xmnb are two fingers of 2 um, which keeps the NMOS row height.
+- xmpa and xmpb are two fingers of 1 um. The gain is about 0.3 ns, and lat_a and lat_b then have
+  three gate stubs in each row, so they cross the vss track between them equally often.
+- xmlt, the reset devices and the set-reset latch keep their sizes.
+
+| Figure | Mirrored latch | Trimmed latch |
+|---|---|---|
+| lat_a, lat_b (extracted wiring) | 31.7 fF, 31.7 fF | 22.35 fF, 22.35 fF |
+| lat_a to lat_b | 6.15 fF | 1.51 fF |
+| node_a, node_b | 35.2 fF, 35.3 fF | 30.05 fF, 30.21 fF |
+| set, reset | 17.5 fF, 17.5 fF | 9.87 fF, 9.88 fF |
+| Late time at slow, scratch deck | 6.48 ns | 3.65 ns |
+| decision_late_ns at slow_1p08V_m40C | 6.67 ns | 3.74 ns |
+| decision_late_ns at typ_1p20V_27C | 2.77 ns | 2.05 ns |
+| decision_late_ns at fast_1p32V_85C | 1.93 ns | 1.52 ns |
+| decision_failures at each corner | 0 | 0 |
+| input_noise_uv at slow, typ, fast | | 108.2, 126.1, 141.8 uV |
+| dac_cap_change_ff at slow, typ, fast | | 0.50, 0.53, 0.66 fF |
+| Offset at typ_1p20V_27C | -70 uV | -40 uV |
+| Offset at slow_1p08V_m40C | -40 uV | 0 uV |
+| Offset at fast_1p32V_85C | | -90 uV |
+
+The decision, noise and capacitance figures come from `signoff sim signoff/comparator.toml BENCH
+--corner slow_1p08V_m40C,typ_1p20V_27C,fast_1p32V_85C --samples 0 -j 2` with BENCH set to
+comparator_decision, comparator_noise and comparator_cap. The wiring capacitances are summed from
+the netlist that this run extracted. The offsets come from the ramp deck of the latch balance
+section on the same netlist, with a resolution of 20 uV and a hysteresis of 40 uV at typ and slow
+and 20 uV at fast. On the schematic, comparator_decision now reads 1.76 ns at slow_1p08V_m40C
+(the same command with `--schematic` and one corner). The block keeps its area of 16,028 um2 and
+its port positions, passes `signoff run signoff/comparator.toml --only drc,lvs,pex -j 2`, and
+bench/kit_rules.py finds no latch-up or wide-spacing miss in it.
+
+These figures are from the former bias. The bias reference was then made stronger (see the note
+on bias start-up): xmpbias became four fingers of 8 um at the right end of the second current
+source row and xmnp 2.2 um wide. The block grew to 16,902 um2 and still passes DRC, LVS and pex.
+With that bias and the decision bench's floating hold, comparator_decision reads 3.50 ns at
+slow_1p08V_m40C, 2.02 ns at typ_1p20V_27C and 1.50 ns at fast_1p32V_85C with no wrong decision,
+and comparator_noise 107.8, 128.2 and 145.5 uV (`signoff sim signoff/comparator.toml BENCH
+--corner C`). The offset was not measured again after that change.

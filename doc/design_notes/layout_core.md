@@ -36,7 +36,10 @@ supply wire would add only its capacitance to an ideal source.
 
 signoff/grisar_analog.toml runs DRC, LVS and extraction on the core and holds the core to one row of
 its own, core_ratio_mid: the swap ratio at trim code 32, with the trim array, the comparator and the
-sampler on their nodes, within the plan's 0.8% of node asymmetry after padding. In
+sampler on their nodes, within the plan's 0.8% of node asymmetry after padding. The padding is a
+4 by 4 um MIM on dac in the gap between the DAC and the comparator, its top plate taken up to the
+dac run on TopMetal2 and its bottom plate labelled as one more vss piece (see the note on bias
+start-up for how it was sized). In
 signoff/grisar.toml the core is listed beside its four blocks, so that adc_cal and the command
 benches on grisar_core simulate the core's own flat extraction, while the block benches simulate
 each block's extraction.
