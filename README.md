@@ -26,56 +26,46 @@ A conversion takes 100 cycles of the 10 MHz clock, and the input range is 0 to v
 ## Results
 
 Every block and the analog core are drawn, and every bench simulates their extracted netlists
-(capacitance only); the kit cells of grisar_core stay schematic. The clean-clone `.ci/run` of commit
-fb0d4a7 (88.3 minutes wall, 626 CPU minutes on 8 cores) gave, on the extraction: convert_typ
-0.25 LSB, convert_corners 0.75 LSB at fast, cal_cycles 376, power_analog 32.6 uA, ratio_trimmed
-within 0.073% over all 24 samples, comparator_noise 141.8 uV at fast, dac_capacitance 0.66 fF,
-hold_droop 0.130 LSB at typ, reload_injection 0.136 LSB, dac_settling 0.005 LSB, margins 0.44 ns,
-50.39 ns and 49.18 ns, copy_pulses 0, comparator_decisions 0, kit_rule_latchup 0 and
-kit_rule_wide_spacing 0. It missed swap_test_error (48.4 uV at slow against 45) and
-comparator_decision_time (6.66 ns at slow against 5), and its calibrations ended on trim codes 18
-to 20.
-
-Since then the comparator's latch tracks were cut to their stubs with a wider cross-coupled pair,
-its bias reference was made stronger so that it settles within the wait cycles, and a 27 fF
-padding capacitor on dac puts the trim's mid code at balance (see the notes on the comparator
-layout and on bias start-up). One bench at a time on the extraction (`signoff sim CONFIG BENCH
---corner C`) then gave swap_test_error 26.1, 25.9 and 41.0 uV at slow, typ and fast,
-comparator_decision_time 3.50, 2.02 and 1.50 ns with no wrong decision, comparator_noise 107.8,
-128.2 and 145.5 uV, comparator_bias_settle 1.22, 1.06 and 0.95 us, and dac_capacitance 0.67 fF at
-fast. The table below is still the schematic run of commit f9ecc62; the CI log of this commit has
-every row on the extraction.
+(capacitance only); the kit cells of grisar_core stay schematic, which is why signoff labels the
+full-circuit rows "on the schematic". The figures below are from the clean-clone `.ci/run` of commit
+22c3279 (94.4 minutes wall, 648 CPU minutes on 8 cores, `time` around `.ci/run` with an empty HOME).
+Every configuration in signoff/ ran: comparator, grisar_analog, sampler, serial_dac and trim_array
+ended SIGNOFF PASS, and grisar ended SIGNOFF OPEN on the rows of the model, the logic and the flow,
+which are not built yet. The calibrations ended on trim codes 30 to 32.
 
 | Row | Limit | Worst | Where | From | Status |
 |---|---|---|---|---|---|
-| convert_typ, four DC inputs after calibration | 1 LSB | 0.25 LSB (codes 12, 127, 243, 128, trim code 35) | typ_1p20V_27C | schematic | met on the schematic; the extracted core is not built |
-| convert_corners, four inputs with the trim code loaded | 1.5 LSB | 0.75 LSB (0.25 at typ and slow, trim code 35) | fast_1p32V_85C | schematic | met |
-| cal_cycles | 400 cycles | 376 cycles | every corner | schematic | met |
-| power_analog, vdd and vref while converting | 80 uA | 32.3 uA (44.6 at fast) | typ_1p20V_27C | schematic | met |
-| ratio_trimmed, 8 mismatch samples a corner | 0.15% | 0.090% over 23 samples (typ 0.002% to 0.061%, slow 0.001% to 0.051%) | fast_1p32V_85C | schematic | pending: typ sample 8 stops on a collapsed time step, twice |
-| swap_test_error, one decision of each search at code 32 | 45 uV | 40.9 uV (26.0 at typ, 25.9 at fast) | slow_1p08V_m40C | schematic | met |
-| comparator_noise, preamplifier and latch, estimated from .noise | 300 uV | 143.9 uV (126.7 at typ, 108.1 at slow) | fast_1p32V_85C | schematic | met |
-| comparator_decisions at +-0.3 mV | 0 | 0 | every corner | schematic | met |
-| comparator_decision_time | 5 ns | 1.82 ns | slow_1p08V_m40C | schematic | met |
-| dac_capacitance (review R5) | 1 fF | 0.71 fF (0.60 at typ, 0.46 at slow) | fast_1p32V_85C | schematic | met |
-| hold_droop (review R4) | 0.2 LSB | 0.087 LSB (0.059 at typ, 0.081 at slow) | fast_1p32V_85C | schematic | met |
-| reload_injection (review R2) | 0.2 LSB | 0.055 LSB | typ_1p20V_27C | schematic | met |
-| dac_settling (review R9) | 0.125 LSB | 0.0048 LSB | slow_1p08V_m40C | schematic | met |
-| margin_precharge_to_share | 0.2 ns | 0.44 ns (0.54 at typ, 0.75 at slow) | fast_1p32V_85C | schematic | met |
-| margin_copy_to_share | 45 ns | 50.40 ns | fast_1p32V_85C | schematic | met |
-| margin_share_to_precharge | 45 ns | 49.17 ns | slow_1p08V_m40C | schematic | met |
-| copy_pulses | 0 | 0 | every corner | schematic | met |
+| convert_typ, four DC inputs after calibration | 1 LSB | 0.25 LSB (codes 12, 127, 243, 128, trim code 31) | typ_1p20V_27C | extracted core | met |
+| convert_corners, four inputs with the trim code loaded | 1.5 LSB | 0.75 LSB (0.25 at typ and slow, trim code 30) | fast_1p32V_85C | extracted core | met |
+| cal_cycles | 400 cycles | 376 cycles | every corner | extracted core | met |
+| power_analog, vdd and vref while converting | 80 uA | 32.2 uA | typ_1p20V_27C | extracted core | met |
+| ratio_trimmed, 8 mismatch samples a corner | 0.15% | 0.079% over all 24 samples | typ_1p20V_27C sample 1 | extracted core | met |
+| swap_test_error, one decision of each search at code 32 | 45 uV | 41.0 uV (25.9 to 41.0) | fast_1p32V_85C | extracted core | met |
+| comparator_noise, preamplifier and latch, estimated from .noise | 300 uV | 145.5 uV (107.8 at slow) | fast_1p32V_85C | extracted comparator | met |
+| comparator_decisions at +-0.3 mV | 0 | 0 | every corner | extracted comparator | met |
+| comparator_decision_time | 5 ns | 3.50 ns (1.50 at fast) | slow_1p08V_m40C | extracted comparator | met |
+| comparator_bias_settle (comparator configuration) | 1.6 us | 1.22 us (0.95 at fast) | slow_1p08V_m40C | extracted comparator | met |
+| dac_capacitance (review R5) | 1 fF | 0.67 fF (0.49 at slow) | fast_1p32V_85C | extracted comparator | met |
+| hold_droop (review R4) | 0.2 LSB | 0.129 LSB (0.053 at the best corner) | typ_1p20V_27C | extracted blocks | met |
+| reload_injection (review R2) | 0.2 LSB | 0.154 LSB | typ_1p20V_27C | extracted blocks | met |
+| dac_settling (review R9) | 0.125 LSB | 0.0048 LSB | slow_1p08V_m40C | extracted blocks | met |
+| margin_precharge_to_share | 0.2 ns | 0.44 ns (0.76 at the best corner) | fast_1p32V_85C | extracted core | met |
+| margin_copy_to_share | 45 ns | 50.39 ns | fast_1p32V_85C | extracted core | met |
+| margin_share_to_precharge | 45 ns | 49.18 ns | slow_1p08V_m40C | extracted core | met |
+| copy_pulses | 0 | 0 | every corner | extracted core | met |
+| core_ratio_mid (grisar_analog configuration) | 0.8% | 0.25% (-0.01% at slow) | fast_1p32V_85C | extracted core | met |
+| kit_rule_latchup, kit_rule_wide_spacing | 0 | 0 | every drawn layout | layout | met |
 
-Figures that no row gates yet, from the same runs: hold droop with vin moving during a conversion at
-fast_1p32V_85C (1.22 LSB for a step of the input, 0.41 and 0.73 LSB for ramps of 30 and 100 mV, mostly
-through the sampler's own switch), the reload error at fast_1p32V_85C (0.83 LSB from
-`signoff sim signoff/grisar.toml dac_reload --corner fast_1p32V_85C` on the same design, which CI
-does not run at that corner, from leakage of the precharge switches onto dac), and the sampler's highest switch gate (1.52 V at fast_1p32V_85C against
-the kit's 1.6 V).
+Figures that no row gates yet: hold droop with vin moving during a conversion at fast_1p32V_85C
+(1.24 LSB for a step of the input, 0.27 and 0.62 LSB for ramps of 30 and 100 mV, in the CI run
+of 22c3279, mostly through the sampler's own switch), the reload error at fast_1p32V_85C (0.83 LSB on the schematic of commit f9ecc62, from
+`signoff sim signoff/grisar.toml dac_reload --corner fast_1p32V_85C`, which CI does not run at that
+corner, from leakage of the precharge switches onto dac), and the sampler's highest switch gate
+(1.50 V at fast_1p32V_85C in the CI run of 22c3279, against the kit's 1.6 V).
 
-The model rows, the logic and flow rows, the goal total_current_ua and the four drawn blocks are not
-built yet. Rows that are not met yet, and every part that is not built yet, are listed in
-signoff/pending with their best figure and reason.
+The model rows, the logic and flow rows and the goal total_current_ua are not built yet. Rows that
+are not met yet, and every part that is not built yet, are listed in signoff/pending with their
+best figure and reason.
 
 ## Timing of the pins
 
@@ -99,18 +89,24 @@ Two commands set up and run everything on a fresh machine:
 | `make crossings` | runs the shortest bench of each block at the four crossings of the specification's ranges in bench/crossings.toml, outside CI (see the note on the corner crossings) |
 
 Run times of one bench at one corner on one ngspice thread on the extracted design, from the folders of
-the clean-clone CI run of commit fb0d4a7 (minutes from a run's deck to its last file):
+the clean-clone CI run of commit 22c3279 (minutes from a run's deck to its last file):
 
-| Bench | Minutes a run | On the schematic (CPU minutes, earlier runs) |
-|---|---|---|
-| adc_cal | 40 at typ, 39 at slow, 41 at fast | 27.2 at typ |
-| trimmed | 33 at typ | 17.5 at slow |
-| ratio_mismatch | about 13 a sample | about 8.5 a sample |
-| hold_droop | 16 at fast | about 13 |
+| Bench | Minutes a run |
+|---|---|
+| adc_cal | 42.6 to 45.3 |
+| trimmed | 35.1 to 44.5 |
+| ratio_mismatch | 11.6 to 14.4 a sample |
+| hold_droop | 17.2 to 19.8 |
+| dac_reload | 5.8 to 6.2 |
+| comparator_decision | 3.9 |
+| core_ratio | 3.4 to 3.8 |
+| swap_test | 2.4 to 2.5 |
+| comparator_cap, comparator_noise, comparator_bias_start, comparator_known, sampler_tracking, serial_dac_ratio, trim_array_step, kit_rules | under 0.5 each |
 
 One adc_cal run is far over the plan's 10 CPU minutes, and the item is in signoff/pending with its
-attempts. That CI run took 88.3 minutes on 8 cores (626 CPU minutes), measured with `time` around
-`.ci/run`, against 61.7 minutes for commit f9ecc62 on the schematic.
+attempts. The CI run took 94.4 minutes on 8 cores (648 CPU minutes), against 88.3 minutes for commit
+fb0d4a7, which stopped before the block configurations, and 61.7 minutes for commit f9ecc62 on the
+schematic.
 
 ## Blocks
 
