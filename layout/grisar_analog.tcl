@@ -23,12 +23,20 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# Moves a generated cell so that its centre is at x, y; gives its lower left corner.
+proc centre_on {name x y} {
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    set corner [list [expr {$x - ($x2 - $x1) / 2.0}] [expr {$y - ($y2 - $y1) / 2.0}]]
+    move to [lindex $corner 0]um [lindex $corner 1]um
+    select clear
+    return $corner
+}
+
 proc stack_at {name bottom top x y} {
     box 0 0 0 0
     magic::gencell sg13g2::via $name metalbot $bottom metaltop $top
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    move to [expr {$x - ($x2 - $x1) / 2.0}]um [expr {$y - ($y2 - $y1) / 2.0}]um
+    centre_on $name $x $y
 }
 
 # Pin centre of a placed block, in the core's coordinates.
@@ -83,16 +91,11 @@ stack_at dac_down metal4 metal7 $cx $cy
 # balance at typical once the trim array's wiring and junctions load c1.
 set pad_x [expr {$sx + 7.3}]
 set pad_y [expr {$cy + 6.5}]
-box values ${pad_x}um ${pad_y}um ${pad_x}um ${pad_y}um
+box 0 0 0 0
 magic::gencell sg13g2::cap_cmim dac_pad w $pad_size l $pad_size
-select cell dac_pad
-lassign [box values] x1 y1 x2 y2
-move to [expr {$pad_x - ($x2 - $x1) / 2.0}]um [expr {$pad_y - ($y2 - $y1) / 2.0}]um
-set pad_corner [list [expr {$pad_x - ($x2 - $x1) / 2.0}] [expr {$pad_y - ($y2 - $y1) / 2.0}]]
-select clear
+set pad_corner [centre_on dac_pad $pad_x $pad_y]
 rect metal7 [expr {$pad_x - 1.2}] $cy [expr {$pad_x + 1.2}] [expr {$pad_y + 1.2}]
-box [expr {$pad_x - 0.95}]um [expr {$pad_y - 0.95}]um [expr {$pad_x + 0.95}]um [expr {$pad_y + 0.95}]um
-paint via6
+rect via6 [expr {$pad_x - 0.95}] [expr {$pad_y - 0.95}] [expr {$pad_x + 0.95}] [expr {$pad_y + 0.95}]
 
 # HOLD
 # Hold leaves the DAC's switch block on Metal3, drops on Metal4 to the via stack on the top plate
