@@ -2,7 +2,10 @@ import os
 import sys
 from pathlib import Path
 
+import adc_cal_post
 import full_circuit
+import model_parameters
+import model_sim
 import trim_search
 
 
@@ -19,11 +22,28 @@ def main():
     if figures["trim_code"] != result.code:
         raise ValueError(f"trim pins read {figures['trim_code']} but {result.code} was loaded")
 
+    # MODEL WITH THE SAME CODE AND INPUTS
+    # The transient has no noise, so the model runs without its noise draws.
+    parameters = model_parameters.measure(header, netlist, folder)
+    parameter_file = folder / "model_parameters.txt"
+    model_parameters.write_parameters(parameters, parameter_file)
+    binary = model_sim.compile_model(folder)
+    lsb = parameters["vref_v"] / 256
+    inputs = [value * lsb for value in adc_cal_post.INPUTS_LSB]
+    _, conversions = model_sim.run(binary, parameter_file, folder, "agreement", inputs, noise=0,
+                                   trim_code=result.code)
+    model_codes = [conversion[2] for conversion in conversions]
+    circuit_codes = [figures[f"code_{number}"] for number in range(1, 5)]
+    agreement = max(abs(model - circuit) for model, circuit in zip(model_codes, circuit_codes))
+
     print(f"trim_code = {result.code}")
     print(f"time_step_reruns = {reruns}")
     for number in range(1, 5):
         print(f"code_{number} = {figures[f'code_{number}']}")
     print(f"code_error_lsb = {figures['code_error_lsb']:.4f}")
+    for number, code in enumerate(model_codes, 1):
+        print(f"model_code_{number} = {code}")
+    print(f"model_agreement_lsb = {agreement}")
 
 
 if __name__ == "__main__":
