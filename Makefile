@@ -25,9 +25,12 @@ build/gds/%.gds: layout/%.tcl
 	$(MAGIC) $< </dev/null >build/gds/$*.log 2>&1 || (tail -20 build/gds/$*.log; exit 1)
 	test -s $@
 
-# The committed layout plot, made again from the built GDS.
+# The committed plots: the layout from the built GDS, the model curves from a model bench run folder
+# (for example RUN=build/signoff/grisar/spec/model/typ_1p20V_27C LABEL="CI run of 649f317").
 plots: layout
 	$(PYTHON) doc/plots/plot_layout.py
+	test -n "$(RUN)" || (echo "RUN= names the model bench's run folder"; exit 1)
+	$(PYTHON) doc/plots/plot_model.py $(RUN) "$(LABEL)"
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -58,19 +58,29 @@ First review
      - One trim step is below the comparator noise, so a noiseless transient cannot show the
        spread of the calibrated ratio.
      - Nine votes a decision and a noise target of 150 uV.
-     - The model bench with seeded noise. Not built yet, so it is on the pending list.
+     - The model bench calibrates 200 times over seeded comparator and kT/C noise at each corner
+       (row model_ratio_three_sigma, mean plus three sigma at most 0.15%). Model bench runs of
+       649f317: sigma 0.029% at typ, 0.022% at slow and 0.040% at fast, mean plus three sigma
+       0.132%, 0.073% and 0.135%, and no calibration beyond 0.15%.
    * - R7
      - moderate
      - Copy and share opened on the same edge.
      - Copy opens at the falling edge, half a cycle before share.
      - Copy is registered on a falling-edge kit flip-flop in grisar_core. adc_cal measures the
        time from copy's opening to share's opening (row margin_copy_to_share, at least 45 ns). The
-       logic bench that checks every opening is not built yet.
+       logic bench checks every opening on the model's switch drives (row logic_failures): copy at
+       least 48 ns before share, no precharge while share is closed, sample never with copy. It
+       counted 0 failures over 20,684 share openings in the logic run of 649f317. Sample closes
+       about 1 ns before share opens at the first conversion after a loaded trim code; copy is open
+       then, and the overlap is a listed miss in pending.
    * - R8
      - moderate
      - The comparator offset stays in every conversion.
-     - None in the first design. The datasheet will report the offset over the mismatch samples.
-     - The model bench. Not built yet, so it is on the pending list.
+     - None in the first design. The datasheet reports the offset over the mismatch samples.
+     - The model bench converts with the comparator offset of each of eight mismatch samples
+       (stretch row model_conversion_offset). Model bench runs of 649f317: offset sigma 0.66 mV at
+       typ, 0.70 at slow and 0.62 at fast, conversion offset up to 0.69 LSB, and one sample of eight
+       at fast_1p32V_85C misses 1 LSB at one of the four inputs (1.25 LSB).
    * - R9
      - moderate
      - With cap = wcs, a 2.8 kOhm precharge switch leaves 0.21 LSB after 50 ns.
@@ -96,7 +106,10 @@ Second review
      - The logic bench is to calibrate the RTL against the model with comparator offsets of
        +/-2.4 mV and ratio shifts of +/-0.8% in all sign combinations, and count a failure
        whenever the final ratio error exceeds 0.15%.
-     - Not built yet (pending). ratio_mismatch already searches on mismatched transistors.
+     - The logic bench (row logic_failures) calibrates the RTL against the model in the four
+       combinations. The logic run of 649f317 ended within 0.074% in each, in 376 cycles. The
+       planted fault roles_not_exchanged (the search flag left out of the switch decode) fails it,
+       with 0.47% to 1.34% left after trim.
    * - S2
      - serious
      - No bench simulates the assembled extracted core, whose wires between the blocks carry
@@ -111,8 +124,9 @@ Second review
        noise.
      - The sequencer renews both held voltages between three groups of three votes (passes 3, 1
        and 1 since the fix of C1), within 376 cycles.
-     - adc_cal (row cal_cycles), 376 cycles at every corner. The model with kT/C noise is not
-       built yet, and neither is the rebudget at three sigma.
+     - adc_cal (row cal_cycles), 376 cycles at every corner. The model draws kT/C noise on Cs,
+       dac and c1 at every opening, and the calibration is budgeted at three sigma (row
+       model_ratio_three_sigma, figures under R6).
 
 Review of the changed copy pass, switch timing and copy switch
 --------------------------------------------------------------

@@ -1,16 +1,7 @@
-foreach name {GRISAR_LIB GRISAR_ODB GRISAR_SDC GRISAR_RCX GRISAR_VCD GRISAR_SCOPE GRISAR_REPORTS} {
+foreach name {GRISAR_VCD GRISAR_SCOPE} {
   if {![info exists ::env($name)] || $::env($name) eq ""} { error "$name is not set" }
 }
-
-read_liberty $::env(GRISAR_LIB)
-read_db $::env(GRISAR_ODB)
-
-define_process_corner -ext_model_index 0 X
-extract_parasitics -ext_model_file $::env(GRISAR_RCX)
-
-set ::clock_tree_built 1
-read_sdc $::env(GRISAR_SDC)
-set_propagated_clock [all_clocks]
+source [file join [file dirname [info script]] routed.tcl]
 
 # ACTIVITY
 read_vcd -scope $::env(GRISAR_SCOPE) $::env(GRISAR_VCD)
