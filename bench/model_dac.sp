@@ -3,8 +3,9 @@ Precharge, share and copy transients of the drawn analog core at trim code 32
 * Pass a precharges C1 to vref and resets C2, then shares them, as pass b does with the roles
 * exchanged. Pass c is a copy pass, with copy closed from the middle of the first share cycle to
 * half a cycle before share opens. Each precharge opens a gap before share closes, so that the
-* node can be read alone, while pass c keeps the timing of operation around copy.
-.param wait=2u precharge=50n gap=10n sharing=100n rest=40n edge=0.2n
+* node can be read alone, while pass c keeps the timing of operation around copy. After pass c dac
+* floats for 1 us, which gives the leakage onto it.
+.param wait=2u precharge=50n gap=10n sharing=100n rest=40n floating=1u edge=0.2n
 .param pass={precharge + gap + sharing + rest}
 .param start_a={wait}
 .param start_b={wait + pass}
@@ -13,7 +14,7 @@ Precharge, share and copy transients of the drawn analog core at trim code 32
 .param copy_close={share_c + sharing/2}
 .param copy_open={copy_close + sharing}
 .param share_c_open={share_c + 2*sharing}
-.param stop={share_c_open + rest}
+.param stop={share_c_open + rest + floating}
 .param input={0.1*vref}
 .csparam start_a={start_a}
 .csparam start_b={start_b}
@@ -24,6 +25,8 @@ Precharge, share and copy transients of the drawn analog core at trim code 32
 .csparam copy_close={copy_close}
 .csparam copy_open={copy_open}
 .csparam share_c_open={share_c_open}
+.csparam rest={rest}
+.csparam floating={floating}
 .csparam stop={stop}
 
 * SUPPLIES, REFERENCE AND INPUT
@@ -88,6 +91,8 @@ echo "start_b = $&start_b"
 echo "start_c = $&start_c"
 echo "precharge = $&precharge"
 echo "gap = $&gap"
+echo "rest = $&rest"
+echo "floating = $&floating"
 echo "sharing = $&sharing"
 echo "copy_close = $&copy_close"
 echo "copy_open = $&copy_open"

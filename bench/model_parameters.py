@@ -259,7 +259,8 @@ def capacitances(header, netlist, folder, vref):
 
 def dac_transients(header, netlist, folder, vref):
     output = run_template("model_dac", header, netlist, folder)
-    times = parse_values(output, ["start_a", "start_b", "start_c", "precharge", "gap", "sharing", "copy_close", "copy_open"])
+    times = parse_values(output, ["start_a", "start_b", "start_c", "precharge", "gap", "sharing", "copy_close", "copy_open",
+                                  "share_c_open", "rest", "floating"])
     waves = read_table(Path(folder) / "model_dac.txt")
     time = waves["time"]
 
@@ -297,6 +298,12 @@ def dac_transients(header, netlist, folder, vref):
     shared_from_c2 = at("dac", share_b + sharing - LEAD)
     share_errors = [at("dac", moment + READ_DELAY) - at("dac", moment) for moment in (share_a + sharing, share_b + sharing)]
     steps["share_error_v"] = sum(share_errors) / len(share_errors)
+
+    # LEAKAGE ONTO DAC
+    floating = times["share_c_open"] + times["rest"]
+    window = [(moment, value) for moment, value in zip(time, waves["dac"])
+              if floating <= moment <= floating + times["floating"] - DROOP_END]
+    steps["dac_droop_v_per_s"] = line_fit(*zip(*window))[1]
 
     # COPY
     fits["copy_c"] = settling("hold", times["copy_close"], times["copy_open"], "dac")

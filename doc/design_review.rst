@@ -238,8 +238,11 @@ each finding with what was done about it.
        tests of the three comparator decks' arithmetic. comparator_cap now leaves hold floating on
        Cs, which changed its figure by under 0.0001 fF.
      - Rows comparator_known_cap, comparator_known_noise, comparator_known_load_noise and
-       tests/test_comparator_benches.py. The arithmetic of dac_reload has no known-answer test yet,
-       and is on the pending list.
+       tests/test_comparator_benches.py. dac_reload's control block runs on ideal capacitors and
+       switches with C1 0.3% above C2 and coarse 0.5% trim units (bench dac_reload_known, rows
+       dac_reload_known_reload, dac_reload_known_ratio and dac_reload_known_trim). At typ_1p20V_27C
+       it found trim code 31 as worked out by hand, the ratios within 0.00002 points and the four
+       reload errors (0.046, 0.120, -0.128 and -0.122 LSB) within 0.00005 LSB.
    * - C5
      - moderate
      - Break-before-make at the rising edge rested on a fixed bridge delay.

@@ -51,6 +51,7 @@ module grisar_analog_model #(
   real input_level_v[3];               // vin of the sampler points, ascending
   real pedestal_v[3];
   real droop_v_per_s[3];
+  real dac_droop_v_per_s = 0.0;        // leakage onto dac, as a drift of dac alone
   real comparator_offset_v = 0.0;
   real comparator_noise_v = 0.0;
 
@@ -95,7 +96,7 @@ module grisar_analog_model #(
       end
     end
     $fclose(handle);
-    if (found != 31) $fatal(1, "model: %s sets %0d of the 31 parameters", path, found);
+    if (found != 32) $fatal(1, "model: %s sets %0d of the 32 parameters", path, found);
     parameters_loaded = 1'b1;
   endtask
 
@@ -130,6 +131,7 @@ module grisar_analog_model #(
     else if (name == "droop_low_v_per_s") droop_v_per_s[0] = value;
     else if (name == "droop_mid_v_per_s") droop_v_per_s[1] = value;
     else if (name == "droop_high_v_per_s") droop_v_per_s[2] = value;
+    else if (name == "dac_droop_v_per_s") dac_droop_v_per_s = value;
     else if (name == "comparator_offset_v") comparator_offset_v = value;
     else if (name == "comparator_noise_v") comparator_noise_v = value;
     else assign_parameter = 0;
@@ -197,7 +199,7 @@ module grisar_analog_model #(
 
   // Nodes move over dt seconds with the switches as they were since the last update.
   task automatic advance(input real dt);
-    real ca, h;
+    real ca, h, leakage_charge, joined;
     int steps;
     ca = c1_total(trim);
     if (closed[0]) v_hold = vin;
@@ -218,6 +220,15 @@ module grisar_analog_model #(
     if (!closed[5] && closed[6]) exchange(v_dac, v_hold, c2_f, cs_f, $exp(-dt / copy_tau_s));
 
     if (!closed[0] && !closed[6]) v_hold += droop(v_hold) * dt;
+
+    // The leakage current onto dac spreads over every node that dac is joined to.
+    if (!closed[3] && !closed[4]) begin
+      leakage_charge = dac_droop_v_per_s * c2_f * dt;
+      joined = c2_f + (closed[5] ? ca : 0.0) + (closed[6] ? cs_f : 0.0);
+      v_dac += leakage_charge / joined;
+      if (closed[5]) v_c1 += leakage_charge / joined;
+      if (closed[6]) v_hold += leakage_charge / joined;
+    end
   endtask
 
   // Errors and kT/C noise left on the nodes by the switches that open now.

@@ -2,6 +2,7 @@ import shutil
 
 import pytest
 
+import dac_reload_known
 import model_sim
 
 CASES = model_sim.ROOT / "tests" / "cases"
@@ -17,12 +18,7 @@ def binary(tmp_path_factory):
 
 
 def serial_dac(code, ratio):
-    """Voltage on C2 after the LSB-first reload of code with C1 = (1 + ratio) C2."""
-    share = (1 + ratio) / (2 + ratio)
-    voltage = 0.0
-    for bit in range(8):
-        voltage = share * VREF * ((code >> bit) & 1) + (1 - share) * voltage
-    return voltage
+    return VREF * dac_reload_known.serial_dac(code, ratio)
 
 
 def transitions(binary, folder, ratio, codes):

@@ -31,7 +31,8 @@ full-circuit rows "on the schematic". The figures below are from the clean-clone
 22c3279 (94.4 minutes wall, 648 CPU minutes on 8 cores, `time` around `.ci/run` with an empty HOME).
 Every configuration in signoff/ ran: comparator, grisar_analog, sampler, serial_dac and trim_array
 ended SIGNOFF PASS, and grisar ended SIGNOFF OPEN on the rows of the model, the logic and the flow,
-which are not built yet. The calibrations ended on trim codes 30 to 32.
+which were not built then. The calibrations ended on trim codes 30 to 32. The model, logic and flow
+rows are in the second table, and the datasheet (doc/datasheet.md) gives the figures by corner.
 
 | Row | Limit | Worst | Where | From | Status |
 |---|---|---|---|---|---|
@@ -56,6 +57,25 @@ which are not built yet. The calibrations ended on trim codes 30 to 32.
 | core_ratio_mid (grisar_analog configuration) | 0.8% | 0.25% (-0.01% at slow) | fast_1p32V_85C | extracted core | met |
 | kit_rule_latchup, kit_rule_wide_spacing | 0 | 0 | every drawn layout | layout | met |
 
+The model, logic and flow rows, from one `signoff sim` run of each bench at each corner on commit
+649f317 (the model figures at the three corners, worst first):
+
+| Row | Limit | Figure | From | Status |
+|---|---|---|---|---|
+| model_missing_codes | 0 | 0 at every corner | model | met |
+| model_dnl, after trim | 0.8 LSB | 0.22 LSB (0.19 typ, 0.16 slow) | model | met |
+| model_enob, near-full-scale sine (stretch) | 7.3 bits | 7.86 bits at typ (7.89 slow, 7.87 fast) | model | met |
+| model_ratio_three_sigma, 200 noise draws (reviews R6, S3) | 0.15% | 0.135% at fast (0.132 typ, 0.073 slow) | model | met |
+| model_conversion_offset, 8 mismatch samples (review R8, stretch) | none | 0.69 LSB | model | reported |
+| model_agreement, model against the transistors | 1 LSB | not run outside CI yet | model and extracted core | |
+| logic_failures | 0 | 0 (3 listed misses, see pending) | RTL and model | met |
+| logic_reset_unknowns | 0 | 0 | RTL | met |
+| flow_route_violations | 0 | 0 | routed sequencer | met |
+| flow_setup_slow, flow_hold_slow | 0 ns | 25.79 ns, 0.300 ns | routed sequencer, slow Liberty, 5% derate | met |
+| flow_setup_fast, flow_hold_fast | 0 ns | 26.96 ns, 0.108 ns | routed sequencer, fast Liberty, 5% derate | met |
+| power_logic (stretch) | 10 uA budget | 45.4 uA | routed netlist, typical Liberty | missed, in pending |
+| goal total_current_ua, power_analog + power_logic | 80 uA | about 77.6 uA | extracted core and routed netlist | met |
+
 Figures that no row gates yet: hold droop with vin moving during a conversion at fast_1p32V_85C
 (1.24 LSB for a step of the input, 0.27 and 0.62 LSB for ramps of 30 and 100 mV, in the CI run
 of 22c3279, mostly through the sampler's own switch), the reload error at fast_1p32V_85C (0.83 LSB on the schematic of commit f9ecc62, from
@@ -63,9 +83,8 @@ of 22c3279, mostly through the sampler's own switch), the reload error at fast_1
 corner, from leakage of the precharge switches onto dac), and the sampler's highest switch gate
 (1.50 V at fast_1p32V_85C in the CI run of 22c3279, against the kit's 1.6 V).
 
-The model rows, the logic and flow rows and the goal total_current_ua are not built yet. Rows that
-are not met yet, and every part that is not built yet, are listed in signoff/pending with their
-best figure and reason.
+Rows that are not met yet, and every part that is not built yet, are listed in signoff/pending
+with their best figure and reason.
 
 ## Timing of the pins
 
@@ -86,6 +105,7 @@ Two commands set up and run everything on a fresh machine:
 | `.ci/run` | installs the Python packages (numpy, matplotlib, pytest) and any missing system package, builds the sequencer and runs the test command `make test`, which runs the Python tests and then `signoff run` on each configuration in signoff/, all of them even when one fails, and fails at the end naming each configuration that did not end in SIGNOFF PASS |
 | `make layout` | runs the Magic script of each block and of the core, writing build/gds/ |
 | `make typical` | builds the sequencer and runs the whole ADC at typ_1p20V_27C: reset, calibration and four conversions, printing the trim code and the four codes |
+| `make plots RUN=folder LABEL=text` | draws the layout plot from the built GDS and the datasheet's model curves from a model bench run folder |
 | `make crossings` | runs the shortest bench of each block at the four crossings of the specification's ranges in bench/crossings.toml, outside CI (see the note on the corner crossings) |
 
 Run times of one bench at one corner on one ngspice thread on the extracted design, from the folders of
@@ -118,7 +138,7 @@ schematic.
 | comparator | spice/comparator.spice | layout/comparator.tcl | hold dac latch out vdd vss |
 | grisar_analog | spice/grisar_analog.spice | layout/grisar_analog.tcl | the four blocks and the hold, dac, c1 and vin wiring between them; ports vin vref hold dac c1 sample c1_ref c1_gnd c2_ref c2_gnd share copy tie latch trim0 ... trim5 out vdd vss |
 | grisar_core | spice/grisar_core.spice | none (schematic) | grisar_analog, the kit standard cells that drive every control input, and the kit flip-flops that register share (rising edge) and copy (falling edge) |
-| grisar_sequencer | rtl/grisar_sequencer.sv | none (the flow is not built yet) | clk rst_n comp trim_load trim_in[5:0], switch controls (share_next and copy_next one cycle ahead), trim[5:0] cal_done data[7:0] valid |
+| grisar_sequencer | rtl/grisar_sequencer.sv | routed by the kit's stock OpenROAD flow (flow/), not committed | clk rst_n comp trim_load trim_in[5:0], switch controls (share_next and copy_next one cycle ahead), trim[5:0] cal_done data[7:0] valid |
 
 Each layout is one Magic script built from the kit's device generators; `make layout` writes the GDS
 files to build/gds/ (they are not committed). Every drawn block and the drawn core have a
@@ -131,3 +151,15 @@ level, not drawn. The design note on the drawn core has the floorplan.
 The sequencer runs inside ngspice through d_cosim (rtl/grisar_cosim.sv, Icarus), and its outputs drive
 the kit buffers of grisar_core through bridges. Design notes, one for each design failure met so far,
 are in doc/design_notes/, and the design review is in doc/design_review.rst.
+
+The real-number model (model/, notes in doc/design_notes/model.md) runs the same sequencer RTL in
+Icarus around charge equations of the analog core, with every parameter simulated on the extracted
+core at the bench's corner (bench/model_parameters.py). It carries the ramp, the sine, the 200 noisy
+calibrations and the logic bench (model/logic_tb.sv and the reset test model/reset_tb.sv). The flow
+bench routes the sequencer with the kit's stock OpenROAD flow (flow/, notes in doc/design_notes/flow.md)
+and times it at the slow and fast Liberty corners. The flow's own `make lvs` fails with the kit as
+installed and is not run.
+
+The planted faults are [[fault]] entries: the C1 units drawn small (model_dnl), a narrow bias
+reference device (comparator_bias_settle), a C1 top-plate bar drawn across its dummy (LVS of
+serial_dac), and a search that never exchanges the capacitor roles (logic_failures).

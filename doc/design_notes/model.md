@@ -24,6 +24,7 @@ switch moves its nodes as follows.
 | share and copy | the same for c1-dac (tau_s) and dac-hold (tau_c), in 20 steps |
 | sample | hold follows vin |
 | none on hold | hold drifts at droop(Vhold) |
+| no precharge on dac | the leakage onto dac (dac_droop_v_per_s times Cb) spreads over dac and the nodes joined to it |
 
 When a switch opens it leaves an error on its node, measured on the extracted core, and with noise on,
 kT/C noise of the node it leaves (sqrt(kT/C), Gaussian):
@@ -47,7 +48,8 @@ Cs and the shared C1 and C2 over the passes that the sequencer runs.
 
 bench/model_parameters.py measures every parameter on the extracted netlists at the bench's corner
 before each model run: the capacitances from .ac, the settling, injection, pedestal and droop from two
-short transients of grisar_analog driven through kit buffers, the offset from a DC sweep and the noise
+short transients of grisar_analog driven through kit buffers (the second ends with dac floating for
+1 us at vref/2, which gives the leakage onto dac), the offset from a DC sweep and the noise
 from the comparator_noise deck. It also prints the swap ratio at code 32 from a transient next to the
 ratio that the capacitances give, so a gap between small-signal and charge-sharing capacitance shows.
 The ratio in the model is C1(code)/C2 - 1, the same V1/V2 - 1 that the transistor benches print.
@@ -70,7 +72,6 @@ is left out of the pedestal and not yet explained.
   transient, probably the dac follower settling). It is over well within the 100 ns share, so the
   shared voltages that the model takes are the settled ones. share_tau_s is fitted on c1 - dac, where
   the creep cancels.
-- Leakage of the precharge switches onto dac at 85 C (listed in pending as crossing_dac_leakage).
 - Voltage dependence of the junction capacitances, beyond the three sampler points.
 - Noise in the transistor transients, which ngspice does not simulate. The model's agreement with
   the transistors is therefore taken with the model's noise off.
