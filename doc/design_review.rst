@@ -59,9 +59,9 @@ First review
        spread of the calibrated ratio.
      - Nine votes a decision and a noise target of 150 uV.
      - The model bench calibrates 200 times over seeded comparator and kT/C noise at each corner
-       (row model_ratio_three_sigma, mean plus three sigma at most 0.15%). Model bench runs of
-       649f317: sigma 0.029% at typ, 0.022% at slow and 0.040% at fast, mean plus three sigma
-       0.132%, 0.073% and 0.135%, and no calibration beyond 0.15%.
+       (row model_ratio_three_sigma, mean plus three sigma at most 0.15%). Clean-clone CI run of
+       d08f441: sigma 0.029% at typ, 0.022% at slow and 0.040% at fast, mean plus three sigma
+       0.131%, 0.073% and 0.139%, and no calibration beyond 0.15%.
    * - R7
      - moderate
      - Copy and share opened on the same edge.
@@ -70,7 +70,7 @@ First review
        time from copy's opening to share's opening (row margin_copy_to_share, at least 45 ns). The
        logic bench checks every opening on the model's switch drives (row logic_failures): copy at
        least 48 ns before share, no precharge while share is closed, sample never with copy. It
-       counted 0 failures over 20,684 share openings in the logic run of 649f317. Sample closes
+       counted 0 failures over 20,684 share openings in the clean-clone CI run of d08f441. Sample closes
        about 1 ns before share opens at the first conversion after a loaded trim code; copy is open
        then, and the overlap is a listed miss in pending.
    * - R8
@@ -78,8 +78,8 @@ First review
      - The comparator offset stays in every conversion.
      - None in the first design. The datasheet reports the offset over the mismatch samples.
      - The model bench converts with the comparator offset of each of eight mismatch samples
-       (stretch row model_conversion_offset). Model bench runs of 649f317: offset sigma 0.66 mV at
-       typ, 0.70 at slow and 0.62 at fast, conversion offset up to 0.69 LSB, and one sample of eight
+       (stretch row model_conversion_offset). Clean-clone CI run of d08f441: offset sigma 0.66 mV at
+       typ, 0.70 at slow and 0.62 at fast, conversion offset up to 0.67 LSB, and one sample of eight
        at fast_1p32V_85C misses 1 LSB at one of the four inputs (1.25 LSB).
    * - R9
      - moderate
@@ -107,9 +107,9 @@ Second review
        +/-2.4 mV and ratio shifts of +/-0.8% in all sign combinations, and count a failure
        whenever the final ratio error exceeds 0.15%.
      - The logic bench (row logic_failures) calibrates the RTL against the model in the four
-       combinations. The logic run of 649f317 ended within 0.074% in each, in 376 cycles. The
+       combinations. In the clean-clone CI run of d08f441 each ended within 0.074%, in 376 cycles. The
        planted fault roles_not_exchanged (the search flag left out of the switch decode) fails it,
-       with 0.47% to 1.34% left after trim.
+       with 0.47% to 1.34% left after trim (8 failed checks in the clean-clone CI run of d08f441).
    * - S2
      - serious
      - No bench simulates the assembled extracted core, whose wires between the blocks carry
@@ -241,8 +241,9 @@ each finding with what was done about it.
        tests/test_comparator_benches.py. dac_reload's control block runs on ideal capacitors and
        switches with C1 0.3% above C2 and coarse 0.5% trim units (bench dac_reload_known, rows
        dac_reload_known_reload, dac_reload_known_ratio and dac_reload_known_trim). At typ_1p20V_27C
-       it found trim code 31 as worked out by hand, the ratios within 0.00002 points and the four
-       reload errors (0.046, 0.120, -0.128 and -0.122 LSB) within 0.00005 LSB.
+       and at the other two corners (clean-clone CI run of d08f441) it found trim code 31 as worked
+       out by hand, the ratios within 0.00002 points and the four reload errors (0.046, 0.120, -0.128
+       and -0.122 LSB) within 0.00005 LSB.
    * - C5
      - moderate
      - Break-before-make at the rising edge rested on a fixed bridge delay.

@@ -28,11 +28,11 @@ A conversion takes 100 cycles of the 10 MHz clock, and the input range is 0 to v
 Every block and the analog core are drawn, and every bench simulates their extracted netlists
 (capacitance only); the kit cells of grisar_core stay schematic, which is why signoff labels the
 full-circuit rows "on the schematic". The figures below are from the clean-clone `.ci/run` of commit
-22c3279 (94.4 minutes wall, 648 CPU minutes on 8 cores, `time` around `.ci/run` with an empty HOME).
-Every configuration in signoff/ ran: comparator, grisar_analog, sampler, serial_dac and trim_array
-ended SIGNOFF PASS, and grisar ended SIGNOFF OPEN on the rows of the model, the logic and the flow,
-which were not built then. The calibrations ended on trim codes 30 to 32. The model, logic and flow
-rows are in the second table, and the datasheet (doc/datasheet.md) gives the figures by corner.
+d08f441 (97.2 minutes wall, 641 CPU minutes on 8 cores, `time` around `.ci/run` with an empty HOME).
+Every configuration in signoff/ ended SIGNOFF PASS: comparator, grisar, grisar_analog, sampler,
+serial_dac and trim_array, with all four planted faults caught. The full-circuit calibrations
+(adc_cal) ended on trim codes 30 to 32. The model, logic and flow rows are in the second table, and the datasheet
+(doc/datasheet.md) gives the figures by corner.
 
 | Row | Limit | Worst | Where | From | Status |
 |---|---|---|---|---|---|
@@ -57,31 +57,32 @@ rows are in the second table, and the datasheet (doc/datasheet.md) gives the fig
 | core_ratio_mid (grisar_analog configuration) | 0.8% | 0.25% (-0.01% at slow) | fast_1p32V_85C | extracted core | met |
 | kit_rule_latchup, kit_rule_wide_spacing | 0 | 0 | every drawn layout | layout | met |
 
-The model, logic and flow rows, from one `signoff sim` run of each bench at each corner on commit
-649f317 (the model figures at the three corners, worst first):
+The model, logic and flow rows, from the same run (the model figures at the three corners, worst
+first):
 
 | Row | Limit | Figure | From | Status |
 |---|---|---|---|---|
 | model_missing_codes | 0 | 0 at every corner | model | met |
-| model_dnl, after trim | 0.8 LSB | 0.22 LSB (0.19 typ, 0.16 slow) | model | met |
-| model_enob, near-full-scale sine (stretch) | 7.3 bits | 7.86 bits at typ (7.89 slow, 7.87 fast) | model | met |
-| model_ratio_three_sigma, 200 noise draws (reviews R6, S3) | 0.15% | 0.135% at fast (0.132 typ, 0.073 slow) | model | met |
-| model_conversion_offset, 8 mismatch samples (review R8, stretch) | none | 0.69 LSB | model | reported |
-| model_agreement, model against the transistors | 1 LSB | not run outside CI yet | model and extracted core | |
+| model_dnl, after trim | 0.8 LSB | 0.25 LSB at fast (0.19 typ, 0.16 slow) | model | met |
+| model_enob, near-full-scale sine (stretch) | 7.3 bits | 7.86 bits at fast (7.87 typ, 7.89 slow) | model | met |
+| model_ratio_three_sigma, 200 noise draws (reviews R6, S3) | 0.15% | 0.139% at fast (0.131 typ, 0.073 slow) | model | met |
+| model_conversion_offset, 8 mismatch samples (review R8, stretch) | none | 0.67 LSB | model | reported |
+| model_agreement, model against the transistors | 1 LSB | 1 LSB at fast (0 at typ and slow) | model and extracted core | met |
 | logic_failures | 0 | 0 (3 listed misses, see pending) | RTL and model | met |
 | logic_reset_unknowns | 0 | 0 | RTL | met |
 | flow_route_violations | 0 | 0 | routed sequencer | met |
 | flow_setup_slow, flow_hold_slow | 0 ns | 25.79 ns, 0.300 ns | routed sequencer, slow Liberty, 5% derate | met |
 | flow_setup_fast, flow_hold_fast | 0 ns | 26.96 ns, 0.108 ns | routed sequencer, fast Liberty, 5% derate | met |
 | power_logic (stretch) | 10 uA budget | 45.4 uA | routed netlist, typical Liberty | missed, in pending |
-| goal total_current_ua, power_analog + power_logic | 80 uA | about 77.6 uA | extracted core and routed netlist | met |
+| goal total_current_ua, power_analog + power_logic | 80 uA | 77.6 uA | extracted core and routed netlist | met |
+| dac_reload_known_reload, _ratio, _trim (review C4) | 0.01 LSB, 0.005%, 0 | 0.00005 LSB, 0.00002%, 0 | ideal stand-ins | met |
 
 Figures that no row gates yet: hold droop with vin moving during a conversion at fast_1p32V_85C
 (1.24 LSB for a step of the input, 0.27 and 0.62 LSB for ramps of 30 and 100 mV, in the CI run
-of 22c3279, mostly through the sampler's own switch), the reload error at fast_1p32V_85C (0.83 LSB on the schematic of commit f9ecc62, from
+of d08f441, mostly through the sampler's own switch), the reload error at fast_1p32V_85C (0.83 LSB on the schematic of commit f9ecc62, from
 `signoff sim signoff/grisar.toml dac_reload --corner fast_1p32V_85C`, which CI does not run at that
 corner, from leakage of the precharge switches onto dac), and the sampler's highest switch gate
-(1.50 V at fast_1p32V_85C in the CI run of 22c3279, against the kit's 1.6 V).
+(1.50 V at fast_1p32V_85C in the CI run of d08f441, against the kit's 1.6 V).
 
 Rows that are not met yet, and every part that is not built yet, are listed in signoff/pending
 with their best figure and reason.
@@ -109,24 +110,25 @@ Two commands set up and run everything on a fresh machine:
 | `make crossings` | runs the shortest bench of each block at the four crossings of the specification's ranges in bench/crossings.toml, outside CI (see the note on the corner crossings) |
 
 Run times of one bench at one corner on one ngspice thread on the extracted design, from the folders of
-the clean-clone CI run of commit 22c3279 (minutes from a run's deck to its last file):
+the clean-clone CI run of commit d08f441 (minutes from a run's deck to its last file):
 
 | Bench | Minutes a run |
 |---|---|
-| adc_cal | 42.6 to 45.3 |
-| trimmed | 35.1 to 44.5 |
-| ratio_mismatch | 11.6 to 14.4 a sample |
-| hold_droop | 17.2 to 19.8 |
-| dac_reload | 5.8 to 6.2 |
-| comparator_decision | 3.9 |
-| core_ratio | 3.4 to 3.8 |
-| swap_test | 2.4 to 2.5 |
-| comparator_cap, comparator_noise, comparator_bias_start, comparator_known, sampler_tracking, serial_dac_ratio, trim_array_step, kit_rules | under 0.5 each |
+| adc_cal | 37.2 to 37.9 |
+| trimmed, with the model half | 32.7 to 40.3 |
+| ratio_mismatch | 11.3 to 13.1 a sample |
+| hold_droop | 17.2 to 20.0 |
+| dac_reload | 6.2 to 6.3 |
+| model, parameters and model runs | 4.7 to 4.9 |
+| comparator_decision | 3.5 to 3.9 |
+| flow, two threads | 3.6 |
+| swap_test | 2.5 to 2.7 |
+| dac_reload_known | 1.1 to 1.2 |
+| logic, comparator_cap, comparator_noise, comparator_known, kit_rules and the block benches | under 0.5 each |
 
-One adc_cal run is far over the plan's 10 CPU minutes, and the item is in signoff/pending with its
-attempts. The CI run took 94.4 minutes on 8 cores (648 CPU minutes), against 88.3 minutes for commit
-fb0d4a7, which stopped before the block configurations, and 61.7 minutes for commit f9ecc62 on the
-schematic.
+The planted faults of grisar took 5.3 minutes after the benches. One adc_cal run is far over the
+plan's 10 CPU minutes, and the item is in signoff/pending with its attempts. The CI run took 97.2
+minutes on 8 cores, against 94.4 minutes for commit 22c3279, which had no model, logic or flow yet.
 
 ## Blocks
 

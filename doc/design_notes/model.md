@@ -75,3 +75,17 @@ is left out of the pedestal and not yet explained.
 - Voltage dependence of the junction capacitances, beyond the three sampler points.
 - Noise in the transistor transients, which ngspice does not simulate. The model's agreement with
   the transistors is therefore taken with the model's noise off.
+
+## Failures met while building it
+
+- The first model gated the precharges and the latch with the clock at the same instant as the
+  sequencer's registers changed. A precharge then closed for 0.1 ns at the rising edge that began
+  its cycle, while share was still closed from the cycle before, and the transitions of code 127
+  and 129 moved by about 0.45 LSB. The sequencer's levels now reach the gates one clock-to-output
+  delay after the edge, as the flip-flops and bridges deliver them in the full circuit, and
+  tests/test_model.py checks the mid-scale transitions against the serial-DAC arithmetic.
+- The first planted C1 fault drew the units 6.78 um square (C1 3.3% small). The trim then left
+  -0.5% and the model's DNL reached only 0.50 to 0.81 LSB, so the fault was caught at one corner
+  by 0.01 LSB. The fault now draws 6.75 um units, and a model run of the patched copy at
+  fast_1p32V_85C, its weakest corner, ended on trim code 63 with -1.18% left, a missing code and a
+  DNL of 1 LSB.
