@@ -24,13 +24,10 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
 
     # BLOCK SIMULATIONS
-    parameters = model_parameters.measure(header, netlist, folder)
+    parameters, parameter_file, binary = model_sim.build(header, netlist, folder)
     offsets = model_parameters.comparator_offsets(header, netlist, folder)
-    parameter_file = folder / "model_parameters.txt"
-    model_parameters.write_parameters(parameters, parameter_file)
     vref = parameters["vref_v"]
     lsb = vref / 256
-    binary = model_sim.compile_model(folder)
     figures = {}
 
     # CALIBRATION AND RAMP

@@ -1,6 +1,5 @@
 import cmath
 import math
-import os
 import re
 import subprocess
 import sys
@@ -406,23 +405,3 @@ def write_parameters(parameters, path):
         for name, value in parameters.items():
             output.write(f"{name} {value:.9e}\n")
 
-
-def main():
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    parameters = measure(header, netlist, folder)
-    offsets = comparator_offsets(header, netlist, folder)
-    spread = {f"comparator_offset_sample{seed}_v": offset for seed, offset in enumerate(offsets, 1)}
-    mean = sum(offsets) / len(offsets)
-    spread["comparator_offset_sigma_v"] = math.sqrt(sum((offset - mean) ** 2 for offset in offsets) / (len(offsets) - 1))
-    write_parameters(parameters, folder / "model_parameters.txt")
-    write_parameters(spread, folder / "comparator_offsets.txt")
-    for name, value in {**parameters, **spread}.items():
-        print(f"{name} = {value:.9e}")
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (SearchError, ValueError, KeyError, OSError) as error:
-        sys.exit(f"model_parameters: {error}")

@@ -4,6 +4,8 @@ import math
 import subprocess
 from pathlib import Path
 
+import model_parameters
+
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = ["rtl/grisar_sequencer.sv", "model/grisar_analog_model.sv", "model/grisar_model.sv", "model/model_tb.sv"]
 TIMEOUT = 1800  # seconds for one testbench run; the longest, a 4,200-point ramp, takes under a minute
@@ -23,6 +25,18 @@ def compile_model(folder, sources=SOURCES, name="model"):
     if result.returncode != 0 or not binary.exists():
         raise ModelError(f"iverilog failed on the model; see {log}")
     return binary
+
+
+def build(header, netlist, folder):
+    """Simulates the model's parameters at the header's corner, writes them, and compiles the model.
+
+    Gives the parameters, the path of their file and the compiled testbench.
+    """
+    folder = Path(folder)
+    parameters = model_parameters.measure(header, netlist, folder)
+    parameter_file = folder / "model_parameters.txt"
+    model_parameters.write_parameters(parameters, parameter_file)
+    return parameters, parameter_file, compile_model(folder)
 
 
 def write_inputs(path, voltages):

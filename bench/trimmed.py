@@ -4,7 +4,6 @@ from pathlib import Path
 
 import adc_cal_post
 import full_circuit
-import model_parameters
 import model_sim
 import trim_search
 
@@ -24,10 +23,7 @@ def main():
 
     # MODEL WITH THE SAME CODE AND INPUTS
     # The transient has no noise, so the model runs without its noise draws.
-    parameters = model_parameters.measure(header, netlist, folder)
-    parameter_file = folder / "model_parameters.txt"
-    model_parameters.write_parameters(parameters, parameter_file)
-    binary = model_sim.compile_model(folder)
+    parameters, parameter_file, binary = model_sim.build(header, netlist, folder)
     lsb = parameters["vref_v"] / 256
     inputs = [value * lsb for value in adc_cal_post.INPUTS_LSB]
     _, conversions = model_sim.run(binary, parameter_file, folder, "agreement", inputs, noise=0,

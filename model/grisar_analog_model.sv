@@ -60,7 +60,6 @@ module grisar_analog_model #(
   real ratio_shift = 0.0;              // relative change of C1, for the logic bench
   real offset_shift_v = 0.0;           // added to the comparator offset
   bit  noise_on = 1'b0;                // comparator noise and kT/C noise at every opening
-  bit  parameters_loaded = 1'b0;
   longint unsigned random_state = 64'h9e3779b97f4a7c15;
 
   // NODE VOLTAGES
@@ -97,7 +96,6 @@ module grisar_analog_model #(
     end
     $fclose(handle);
     if (found != 32) $fatal(1, "model: %s sets %0d of the 32 parameters", path, found);
-    parameters_loaded = 1'b1;
   endtask
 
   function automatic int assign_parameter(input string name, input real value);
