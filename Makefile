@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RTL := rtl/grisar_sequencer.sv rtl/grisar_cosim.sv
 
-.PHONY: all rtl layout plots test unit signoff typical crossings clean
+.PHONY: all rtl layout plots test unit signoff typical crossings adc_cal_trtol1 ratio_neighbours clean
 
 all: rtl
 
@@ -36,11 +36,18 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in signoff/, whole; the limits file is included by grisar.toml.
+# grisar.toml holds nearly all of the simulation, so it starts first on every core and the small
+# configurations of the drawn blocks run beside it on two more; its output follows theirs.
 # All of them run even when one fails, and the target fails at the end naming each
 # configuration whose run did not end in SIGNOFF PASS.
+SMALL_CONFIGS := $(filter-out signoff/grisar.toml %.limits.toml,$(CONFIGS))
 signoff: rtl layout
-	@failed=""; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
-	  echo "signoff run $$config"; signoff run $$config || failed="$$failed $$config"; done; \
+	@mkdir -p build/logs; failed=""; \
+	signoff run signoff/grisar.toml > build/logs/grisar.log 2>&1 & main=$$!; \
+	for config in $(SMALL_CONFIGS); do \
+	  echo "signoff run $$config"; signoff run -j 2 $$config || failed="$$failed $$config"; done; \
+	wait $$main || failed="$$failed signoff/grisar.toml"; \
+	echo "signoff run signoff/grisar.toml"; cat build/logs/grisar.log; \
 	if [ -n "$$failed" ]; then echo "signoff failed for:$$failed"; exit 1; fi
 
 test: unit signoff
@@ -53,6 +60,20 @@ CROSSING_BENCHES := hold_droop dac_reload swap_test comparator_decision comparat
 CROSSING_CORNERS := cross_ss_m40C_1p32V,cross_ff_85C_1p08V,cross_ss_passives_bcs,cross_ff_passives_wcs
 crossings: rtl
 	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j 4 --out build/crossings
+
+# adc_cal at typ_1p20V_27C with the trtol of 1 that ngspice imposes on XSPICE decks, outside CI, for the
+# side-by-side with the deck's xtrtol=7 (doc/design_notes/solver_options.md).
+build/adc_cal_trtol1.sp: bench/adc_cal.sp
+	mkdir -p build
+	test $$(grep -c '^\.option xtrtol=' $<) -eq 1
+	grep -v '^\.option xtrtol=' $< > $@
+
+adc_cal_trtol1: rtl build/adc_cal_trtol1.sp
+	signoff sim bench/adc_cal_trtol1.toml adc_cal_trtol1 --corner typ_1p20V_27C --out build/adc_cal_trtol1
+
+# The trimmed ratio at the codes either side of the found one, every mismatch sample, outside CI.
+ratio_neighbours: rtl layout
+	signoff sim bench/ratio_neighbours.toml ratio_neighbours --out build/ratio_neighbours
 
 clean:
 	rm -rf build

@@ -14,6 +14,11 @@ Grisar ADC, power-up calibration and four conversions
 * benches see the same circuit. That is below 0.5 pA on hold, against its 40 pA budget.
 .option rshunt=1e12
 
+* ngspice lowers trtol from 7 to 1 for every deck that holds an XSPICE device, and every other deck
+* runs at 7. Beside a run at 1 (make adc_cal_trtol1) every code stayed and no margin moved by a
+* tenth of its distance to the limit.
+.option xtrtol=7
+
 * SUPPLIES AND REFERENCE
 vdd vdd 0 {vdd}
 vref_source vref_in 0 {vref}

@@ -110,6 +110,9 @@ xbtrim5 trim5 trim5_in vdd 0 sg13g2_buf_1
 .control
 save dac vref_source
 
+* The transients allow a 10 ns step, which the settle time mostly takes. The side-by-side against
+* the 1 ns of tran's print step is in the note on solver options.
+*
 * Every vector is made before the first transient, because a vector made later belongs to that
 * transient's plot and is lost at the next one.
 compose trims values 32 32 48 48 0 0
@@ -147,7 +150,7 @@ while run < 6
   alterparam first = 7
   reset
   let stop = settle + 235n
-  tran 1n $&stop uic
+  tran 1n $&stop 0 10n uic
   let probe = settle + 230n
   meas tran dac_end find v(dac) at=$&probe
   meas tran vref_end find v(vref_source) at=$&probe
@@ -175,7 +178,7 @@ while run < 8
   reset
   let probe_time[0] = settle + 8*(precharge + sharing + 50n) + 25n
   let stop = probe_time[0] + 5n
-  tran 1n $&stop uic
+  tran 1n $&stop 0 10n uic
   let probe = probe_time[0]
   meas tran dac_end find v(dac) at=$&probe
   let results[run] = dac_end
