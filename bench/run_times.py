@@ -8,8 +8,9 @@ THREADS = {"flow": 2}
 
 
 def run_minutes(folder):
-    """Minutes from the first to the last file written in a run folder (its files, not its subfolders)."""
-    times = [path.stat().st_mtime for path in Path(folder).iterdir() if path.is_file()]
+    """Minutes from the first to the last file written in a run folder (its files, not its subfolders
+    or links, such as the link to the compiled sequencer, which was written before the run)."""
+    times = [path.stat().st_mtime for path in Path(folder).iterdir() if path.is_file() and not path.is_symlink()]
     if len(times) < 2:
         raise ValueError(f"{folder} holds fewer than two files, so its run time is unknown")
     return (max(times) - min(times)) / 60

@@ -35,9 +35,12 @@ First review
      - serious
      - The ratio after trim was taken from the voltages that the search balances.
      - The ratio is V1/V2 - 1 on dac with copy open, one share out of each capacitor.
-     - ratio_mismatch prints it at the mid code, at the found code and at the codes either side.
-       The first circuit gave 0.49% to 0.63% after trim at slow_1p08V_m40C (see the note on copy
-       settling). After the fix of C1, at most 0.061% at typ, 0.035% at slow and 0.090% at fast.
+     - ratio_mismatch prints it at the mid code and at the found code (rows ratio_untrimmed and
+       ratio_trimmed), and ``make ratio_neighbours`` at the codes either side as well, as CI did up
+       to 19f7825 (the reference run of that commit in the note on solver options, typ_1p20V_27C
+       sample 2: -0.051% at code 30, 0.027% at the found 31, 0.110% at 32). The first circuit gave
+       0.49% to 0.63% after trim at slow_1p08V_m40C (see the note on copy settling). After the fix
+       of C1, at most 0.061% at typ, 0.035% at slow and 0.090% at fast.
    * - R4
      - serious
      - A long-channel switch leaks about 7 nA onto hold at fast_1p32V_85C.
@@ -291,3 +294,40 @@ each finding with what was done about it.
      - grisar_core is split into the drawn analog core grisar_analog and a schematic driver level
        with the 16 kit cells, simulated as transistors from the kit's netlists.
      - signoff/grisar_analog.toml: DRC, LVS and extraction of the core, and row core_ratio_mid.
+
+Review of the drawn and extracted core
+--------------------------------------
+
+The landing with every configuration at SIGNOFF PASS (commit 19f7825) was reviewed by reading it, by
+a clean-clone CI run and by scratch runs at single corners. The rows below are the findings that
+have been worked on so far; the others are open and listed in signoff/pending where they are not
+yet rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 28 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - D9
+     - moderate
+     - CI took 97 minutes and 641 CPU minutes on 8 cores, against an aim of 30 minutes.
+       ratio_mismatch was 45% of the CPU, and ngspice ran adc_cal and the loaded step of trimmed at
+       trtol 1 because of their XSPICE devices.
+     - xtrtol=7 in the adc_cal deck, a 10 ns largest step in dac_reload, and the ratios either side
+       of the found code moved to ``make ratio_neighbours``. A larger step in adc_cal and
+       hold_droop and looser tolerances in the trim search were tried and not taken. The
+       clean-clone CI run of 670dfd2 took 70.1 minutes and 464 CPU minutes, so the aim is not met,
+       and the item stays in signoff/pending (ci_run_time).
+     - The note on solver options (every side-by-side), ``make adc_cal_trtol1``, and the README's run
+       times from the clean-clone CI run.
+   * - D10
+     - moderate
+     - trimmed took 33 to 40 minutes against a time-out of 60, and a run beside other simulation work
+       lost it at all three corners.
+     - Every bench's minutes is at least twice its run time on a quiet machine: adc_cal 60, trimmed
+       80, ratio_mismatch 40, hold_droop 45, model 30, swap_test 20, the flow 40, the others 30.
+     - The README's run times beside each bench's minutes.

@@ -54,25 +54,20 @@ def test_figure_missing_from_the_first_run_or_the_rows_fails():
         sbs.compare({("other", "typ"): 1.0}, {("other", "typ"): 1.0}, BOUNDS)
 
 
-def test_values_files_read_and_garbled_fail(tmp_path):
+def test_values_file_known_answer(tmp_path):
     good = values_file(tmp_path / "good.csv", {("noise", "typ"): 145.46, ("noise", "slow"): 107.8})
     assert sbs.read_values(good) == {("noise", "typ"): 145.46, ("noise", "slow"): 107.8}
+
+
+@pytest.mark.parametrize("text", ["row,where,value\nnoise,typ,none\n", "noise,typ,1.0\n",
+                                  "row,where,value\nnoise,typ,1\nnoise,typ,2\n", "row,where,value\n",
+                                  "row,where,value\nnoise,typ,nan\n"],
+                         ids=["no number", "no header", "twice", "empty", "not finite"])
+def test_garbled_values_file_fails(tmp_path, text):
     garbled = tmp_path / "garbled.csv"
-    garbled.write_text("row,where,value\nnoise,typ,none\n")
+    garbled.write_text(text)
     with pytest.raises(sbs.ComparisonError):
         sbs.read_values(garbled)
-    headless = tmp_path / "headless.csv"
-    headless.write_text("noise,typ,1.0\n")
-    with pytest.raises(sbs.ComparisonError):
-        sbs.read_values(headless)
-    twice = tmp_path / "twice.csv"
-    twice.write_text("row,where,value\nnoise,typ,1\nnoise,typ,2\n")
-    with pytest.raises(sbs.ComparisonError):
-        sbs.read_values(twice)
-    empty = tmp_path / "empty.csv"
-    empty.write_text("row,where,value\n")
-    with pytest.raises(sbs.ComparisonError):
-        sbs.read_values(empty)
 
 
 def test_project_limits_are_read():
@@ -103,6 +98,15 @@ def test_run_times_known_answer_and_order(tmp_path):
     assert "| flow | 1 | 4.0 (2 threads) | 8.0 |" in text
     assert text.index("adc_cal") < text.index("flow")
     assert "| all benches | 3 | | 54.5 |" in text
+
+
+def test_run_times_leave_links_out(tmp_path):
+    run_folder(tmp_path / "spec" / "adc_cal" / "typ", 22.5)
+    target = tmp_path / "grisar_cosim"
+    target.write_text("")
+    os.utime(target, (time.time() - 7200, time.time() - 7200))
+    (tmp_path / "spec" / "adc_cal" / "typ" / "cosim4004").symlink_to(target)
+    assert run_times.bench_minutes(tmp_path)["adc_cal"] == [pytest.approx(22.5)]
 
 
 def test_run_times_without_runs_fail(tmp_path):

@@ -28,18 +28,20 @@ A conversion takes 100 cycles of the 10 MHz clock, and the input range is 0 to v
 Every block and the analog core are drawn, and every bench simulates their extracted netlists
 (capacitance only); the kit cells of grisar_core stay schematic, which is why signoff labels the
 full-circuit rows "on the schematic". The figures below are from the clean-clone `.ci/run` of commit
-d08f441 (97.2 minutes wall, 641 CPU minutes on 8 cores, `time` around `.ci/run` with an empty HOME).
+670dfd2 (70.1 minutes wall, 464 CPU minutes on 8 cores, `time` around `.ci/run` with an empty HOME).
 Every configuration in signoff/ ended SIGNOFF PASS: comparator, grisar, grisar_analog, sampler,
 serial_dac and trim_array, with all four planted faults caught. The full-circuit calibrations
-(adc_cal) ended on trim codes 30 to 32. The model, logic and flow rows are in the second table, and the datasheet
-(doc/datasheet.md) gives the figures by corner.
+(adc_cal) ended on trim codes 30 to 32. Every figure of grisar's rows is within 1.0% of its margin of the
+run of 19f7825 (the note on solver options has the comparison). The model, logic and flow rows are
+in the second table, and the datasheet (doc/datasheet.md) gives the figures by corner from the run of
+d08f441.
 
 | Row | Limit | Worst | Where | From | Status |
 |---|---|---|---|---|---|
 | convert_typ, four DC inputs after calibration | 1 LSB | 0.25 LSB (codes 12, 127, 243, 128, trim code 31) | typ_1p20V_27C | extracted core | met |
 | convert_corners, four inputs with the trim code loaded | 1.5 LSB | 0.75 LSB (0.25 at typ and slow, trim code 30) | fast_1p32V_85C | extracted core | met |
 | cal_cycles | 400 cycles | 376 cycles | every corner | extracted core | met |
-| power_analog, vdd and vref while converting | 80 uA | 32.2 uA | typ_1p20V_27C | extracted core | met |
+| power_analog, vdd and vref while converting | 80 uA | 32.1 uA | typ_1p20V_27C | extracted core | met |
 | ratio_trimmed, 8 mismatch samples a corner | 0.15% | 0.079% over all 24 samples | typ_1p20V_27C sample 1 | extracted core | met |
 | swap_test_error, one decision of each search at code 32 | 45 uV | 41.0 uV (25.9 to 41.0) | fast_1p32V_85C | extracted core | met |
 | comparator_noise, preamplifier and latch, estimated from .noise | 300 uV | 145.5 uV (107.8 at slow) | fast_1p32V_85C | extracted comparator | met |
@@ -49,10 +51,10 @@ serial_dac and trim_array, with all four planted faults caught. The full-circuit
 | dac_capacitance (review R5) | 1 fF | 0.67 fF (0.49 at slow) | fast_1p32V_85C | extracted comparator | met |
 | hold_droop (review R4) | 0.2 LSB | 0.129 LSB (0.053 at the best corner) | typ_1p20V_27C | extracted blocks | met |
 | reload_injection (review R2) | 0.2 LSB | 0.154 LSB | typ_1p20V_27C | extracted blocks | met |
-| dac_settling (review R9) | 0.125 LSB | 0.0048 LSB | slow_1p08V_m40C | extracted blocks | met |
-| margin_precharge_to_share | 0.2 ns | 0.44 ns (0.76 at the best corner) | fast_1p32V_85C | extracted core | met |
-| margin_copy_to_share | 45 ns | 50.39 ns | fast_1p32V_85C | extracted core | met |
-| margin_share_to_precharge | 45 ns | 49.18 ns | slow_1p08V_m40C | extracted core | met |
+| dac_settling (review R9) | 0.125 LSB | 0.0060 LSB | slow_1p08V_m40C | extracted blocks | met |
+| margin_precharge_to_share | 0.2 ns | 0.44 ns (0.77 at the best corner) | fast_1p32V_85C | extracted core | met |
+| margin_copy_to_share | 45 ns | 50.40 ns | fast_1p32V_85C | extracted core | met |
+| margin_share_to_precharge | 45 ns | 49.17 ns | slow_1p08V_m40C | extracted core | met |
 | copy_pulses | 0 | 0 | every corner | extracted core | met |
 | core_ratio_mid (grisar_analog configuration) | 0.8% | 0.25% (-0.01% at slow) | fast_1p32V_85C | extracted core | met |
 | kit_rule_latchup, kit_rule_wide_spacing | 0 | 0 | every drawn layout | layout | met |
@@ -75,14 +77,17 @@ first):
 | flow_setup_fast, flow_hold_fast | 0 ns | 26.96 ns, 0.108 ns | routed sequencer, fast Liberty, 5% derate | met |
 | power_logic (stretch) | 10 uA budget | 45.4 uA | routed netlist, typical Liberty | missed, in pending |
 | goal total_current_ua, power_analog + power_logic | 80 uA | 77.6 uA | extracted core and routed netlist | met |
-| dac_reload_known_reload, _ratio, _trim (review C4) | 0.01 LSB, 0.005%, 0 | 0.00005 LSB, 0.00002%, 0 | ideal stand-ins | met |
+| dac_reload_known_reload, _ratio, _trim (review C4) | 0.01 LSB, 0.005%, 0 | 0.00007 LSB, 0.00004%, 0 | ideal stand-ins | met |
 
 Figures that no row gates yet: hold droop with vin moving during a conversion at fast_1p32V_85C
-(1.24 LSB for a step of the input, 0.27 and 0.62 LSB for ramps of 30 and 100 mV, in the CI run
-of d08f441, mostly through the sampler's own switch), the reload error at fast_1p32V_85C (0.83 LSB on the schematic of commit f9ecc62, from
+(1.24 LSB for a step of the input, 0.27 and 0.62 LSB for ramps of 30 and 100 mV, in the CI runs
+of d08f441 and 670dfd2, mostly through the sampler's own switch), the reload error at fast_1p32V_85C (0.83 LSB on the schematic of commit f9ecc62, from
 `signoff sim signoff/grisar.toml dac_reload --corner fast_1p32V_85C`, which CI does not run at that
 corner, from leakage of the precharge switches onto dac), and the sampler's highest switch gate
-(1.50 V at fast_1p32V_85C in the CI run of d08f441, against the kit's 1.6 V).
+(1.50 V at fast_1p32V_85C in the CI runs of d08f441 and 670dfd2, against the kit's 1.6 V). The
+trimmed ratio at the codes either side of the found one, which CI printed up to 19f7825, comes from
+`make ratio_neighbours`; the reference run of 19f7825 in the note on solver options is the last run
+that recorded it (for example -0.051% and 0.110% either side of 0.027% at typ_1p20V_27C sample 2).
 
 Rows that are not met yet, and every part that is not built yet, are listed in signoff/pending
 with their best figure and reason.
@@ -103,32 +108,40 @@ Two commands set up and run everything on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `.ci/run` | installs the Python packages (numpy, matplotlib, pytest) and any missing system package, builds the sequencer and runs the test command `make test`, which runs the Python tests and then `signoff run` on each configuration in signoff/, all of them even when one fails, and fails at the end naming each configuration that did not end in SIGNOFF PASS |
+| `.ci/run` | installs the Python packages (numpy, matplotlib, pytest) and any missing system package, builds the sequencer and runs the test command `make test`, which runs the Python tests and then `signoff run` on each configuration in signoff/ (grisar on every core, the five small ones beside it on two more), all of them even when one fails, and fails at the end naming each configuration that did not end in SIGNOFF PASS |
 | `make layout` | runs the Magic script of each block and of the core, writing build/gds/ |
 | `make typical` | builds the sequencer and runs the whole ADC at typ_1p20V_27C: reset, calibration and four conversions, printing the trim code and the four codes |
 | `make plots RUN=folder LABEL=text` | draws the layout plot from the built GDS and the datasheet's model curves from a model bench run folder |
 | `make crossings` | runs the shortest bench of each block at the four crossings of the specification's ranges in bench/crossings.toml, outside CI (see the note on the corner crossings) |
+| `make ratio_neighbours` | runs ratio_mismatch's trim search for every mismatch sample and prints the trimmed ratio at the codes either side of the found one as well, outside CI |
+| `make adc_cal_trtol1` | runs adc_cal at typ_1p20V_27C with the trtol of 1 that ngspice imposes on XSPICE decks, for the side-by-side with the deck's xtrtol=7 (see the note on solver options) |
 
-Run times of one bench at one corner on one ngspice thread on the extracted design, from the folders of
-the clean-clone CI run of commit d08f441 (minutes from a run's deck to its last file):
+Run times on the extracted design, from the folders of the clean-clone CI run of commit 670dfd2
+(minutes from a run's first file to its last, each run one ngspice thread; bench/run_times.py prints
+the table from a run folder). A bench's minutes in signoff/grisar.toml, its time-out, are at least
+twice its longest run there:
 
-| Bench | Minutes a run |
-|---|---|
-| adc_cal | 37.2 to 37.9 |
-| trimmed, with the model half | 32.7 to 40.3 |
-| ratio_mismatch | 11.3 to 13.1 a sample |
-| hold_droop | 17.2 to 20.0 |
-| dac_reload | 6.2 to 6.3 |
-| model, parameters and model runs | 4.7 to 4.9 |
-| comparator_decision | 3.5 to 3.9 |
-| flow, two threads | 3.6 |
-| swap_test | 2.5 to 2.7 |
-| dac_reload_known | 1.1 to 1.2 |
-| logic, comparator_cap, comparator_noise, comparator_known, kit_rules and the block benches | under 0.5 each |
+| Bench | Runs | Minutes a run | CPU minutes | Time-out minutes |
+|---|---|---|---|---|
+| ratio_mismatch | 24 | 8.9 to 11.1 | 227.5 | 40 |
+| trimmed, with the model half | 3 | 23.7 to 30.2 | 77.8 | 80 |
+| adc_cal | 3 | 22.1 to 22.5 | 66.7 | 60 |
+| hold_droop | 3 | 13.8 to 16.4 | 44.5 | 45 |
+| model, parameters and model runs | 3 | 3.8 to 3.9 | 11.5 | 30 |
+| comparator_decision | 3 | 3.0 to 3.3 | 9.4 | 30 |
+| swap_test | 3 | 1.9 | 5.7 | 20 |
+| flow | 1 | 2.8 on two threads | 5.7 | 40 |
+| dac_reload | 2 | 1.6 | 3.2 | 30 |
+| dac_reload_known | 3 | 0.3 | 0.9 | 30 |
+| comparator_cap, comparator_noise, comparator_known, logic, kit_rules | 13 | under 0.3 each | 1.1 | 30 |
+| all benches of grisar | 59 | | 453.9 | |
 
-The planted faults of grisar took 5.3 minutes after the benches. One adc_cal run is far over the
-plan's 10 CPU minutes, and the item is in signoff/pending with its attempts. The CI run took 97.2
-minutes on 8 cores, against 94.4 minutes for commit 22c3279, which had no model, logic or flow yet.
+The planted faults of grisar took 4.5 minutes after its benches, and the five configurations of the
+drawn blocks 9.0 minutes of wall time beside grisar on two cores. The CI run took 70.1 minutes of
+wall time and 464 CPU minutes on 8 cores, against 97.2 and 641 for commit d08f441. The aim of 45
+minutes and 330 CPU minutes is not met, and signoff/pending (ci_run_time) says why. hold_droop
+started last of the long benches and set the end of the run, so the order of the benches in
+signoff/grisar.toml leaves a few minutes of wall time unused; no run has tried another order yet.
 
 ## Blocks
 
