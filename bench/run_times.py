@@ -38,7 +38,8 @@ def table(found):
     for bench, runs in sorted(found.items(), key=lambda item: -sum(item[1]) * THREADS.get(item[0], 1)):
         cpu = sum(runs) * THREADS.get(bench, 1)
         total += cpu
-        span = f"{min(runs):.1f}" if len(runs) == 1 or f"{min(runs):.1f}" == f"{max(runs):.1f}" else f"{min(runs):.1f} to {max(runs):.1f}"
+        low, high = f"{min(runs):.1f}", f"{max(runs):.1f}"
+        span = low if low == high else f"{low} to {high}"
         threads = f" ({THREADS[bench]} threads)" if bench in THREADS else ""
         out.append(f"| {bench} | {len(runs)} | {span}{threads} | {cpu:.1f} |")
     out.append(f"| all benches | {sum(len(runs) for runs in found.values())} | | {total:.1f} |")

@@ -160,7 +160,7 @@ def rtl_reload(code, folder):
     for cycle in range(start, latches[7 - trial]):
         fields = trace[cycle]
         if fields["c1_ref"] or fields["c1_gnd"]:
-            if fields["c2_ref"] or not trace[cycle]["share_next"]:
+            if fields["c2_ref"] or not fields["share_next"]:
                 raise ValueError(f"cycle {cycle} is no precharge followed by a share")
             slots.append((fields["c1_ref"], bool(fields["c2_gnd"])))
     return slots
