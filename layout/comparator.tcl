@@ -8,6 +8,7 @@ set tracks [dict create]
 set spines [dict create]
 set shields {}
 set reaches [dict create]
+set unspined {}
 
 # DRAWING
 proc snap {v} {
@@ -47,6 +48,13 @@ proc spine {net x width} {
 # A vss strip on Metal4 between two spines, tied to every vss track it crosses.
 proc shield {x} {
     lappend ::shields $x
+}
+
+# A vss track that reaches no spine, tied only to the shields it crosses.
+proc shielded {key x1 x2} {
+    lappend ::unspined $key
+    reach $key $x1
+    reach $key $x2
 }
 
 # Tracks of one channel, from y0 in steps of 0.6 (dir 1 upward, -1 downward). A net that has
@@ -96,7 +104,7 @@ proc finish {} {
         set net [lindex [split $track .] 0]
         set y [dict get $::tracks $key]
         lassign $span low high
-        if {[dict exists $::spines $net]} {
+        if {[dict exists $::spines $net] && $key ni $::unspined} {
             set x [lindex [dict get $::spines $net] 0]
             set low [expr {min($low, $x)}]
             set high [expr {max($high, $x)}]
@@ -109,7 +117,9 @@ proc finish {} {
             }
         }
         if {$net eq "vss"} {
-            foreach x $::shields {square via3 $x $y 0.1}
+            foreach x $::shields {
+                if {$x >= $low && $x <= $high} {square via3 $x $y 0.1}
+            }
         }
         rect metal3 [expr {$low - 0.2}] [expr {$y - 0.15}] [expr {$high + 0.2}] [expr {$y + 0.15}]
     }
@@ -446,7 +456,9 @@ set y [stripe pp ptap $y {pre_hold vss pre_dac gap tail nbias pbias} \
 # well holds one follower finger and one dummy, so both followers see the same well area and edge.
 set top [channel fo_sd [expr {$y + 1.0}] 1 {fol_hold vss fol_dac}]
 set diff [expr {$top + 1.0}]
-set gtop [channel fo_g [expr {$diff + 8 + 1.2}] 1 {fol_hold hold vss dac fol_dac}]
+
+# The dac gate track lies below the hold track, so no dac stub or spine crosses it.
+set gtop [channel fo_g [expr {$diff + 8 + 1.2}] 1 {fol_dac dac vss hold fol_hold}]
 set x [expr {$left + 2.0}]
 foreach {net entries} {
     fol_hold {{xdfo_0 pmos 8 1 1 fol_hold fol_hold fol_hold} {xmfh_0 pmos 8 1 1 vss hold fol_hold}}
@@ -460,6 +472,12 @@ foreach {net entries} {
     set x [expr {$right + 0.31 + 2.0 + 1.2}]
 }
 dict set rights fo $right
+
+# No gate lands on the vss gate track, which only screens the hold track from the dac track. It
+# starts at the shield between the hold and dac spines rather than at the vss spine, because the
+# core brings hold in on Metal3 just below the hold track and past the vss spine.
+shielded "fo_g vss" [lindex $shields 0] $right
+
 set y [expr {$gtop + 2.4}]
 
 # CURRENT SOURCES

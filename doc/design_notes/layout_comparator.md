@@ -35,7 +35,7 @@ The block is 16,902 um2 and passes DRC, LVS and pex.
 |---|---|---|
 | Coupling pre_hold to pre_dac | 49.5 fF | 1.8 fF |
 | Coupling fol_hold to fol_dac | 32.5 fF | 2.4 fF |
-| Coupling hold to dac | 4.0 fF | 1.7 fF |
+| Coupling hold to dac | 4.0 fF | 0.07 fF |
 | Preamplifier pole, xcph and xcpd at 13.3 um | 7.08 MHz | 7.96 MHz |
 | Preamplifier pole, xcph and xcpd at 10.2 um | | 9.60 MHz |
 
@@ -48,6 +48,33 @@ The extraction has no n-well to substrate capacitance, so every comparator bench
 fol_hold and fol_dac. Each follower has two wells of 5.27 by 12.31 um (129.7 um2 and 70.3 um of
 edge in all), 42 fF at zero bias with the kit's 0.07 fF/um2 and 0.47 fF/um. At the follower's
 reverse bias of about 0.8 V this is taken as 32 fF on each.
+
+## Hold to dac coupling
+
+After the shields the extraction still had 1.83 fF from dac to hold (1.92 fF in the core). Hold
+floats on Cs during a conversion, so it followed about 0.2% of every dac step, up to 0.5 LSB of
+code shift. The cause was the follower gate channel. No gate lands on its vss track, so that track
+was never drawn, and the hold and dac gate tracks ran side by side 0.9 um apart from their spines
+to the follower wells, about 36 um.
+
+The vss track is now drawn from the shield between the hold and dac spines to the end of the row.
+It stops short of the vss spine, because the core brings hold in on Metal3 just below the hold
+track. The channel order is now fol_dac, dac, vss, hold, fol_hold from the bottom, so the dac
+stubs and the dac spine no longer cross the hold track, and hold faces only vss and fol_hold. The
+hold port label moved up 1.2 um with its track.
+
+| Extracted coupling to hold | Before | After |
+|---|---|---|
+| dac | 1.825 fF | 0.069 fF |
+| fol_dac | 0.115 fF | 0.100 fF |
+| vss | 2.0 fF | 8.4 fF |
+| dac, in the extracted core | 1.918 fF | 0.161 fF |
+
+dac to fol_hold fell from 0.175 to 0.065 fF. The 8.4 fF to vss is linear and adds to Cs. The rest
+of the core figure is the core's own wiring, where the dac run on TopMetal2 and the dac padding
+MIM lie over the hold channel on Metal4. comparator_cap reads a dac_cap_change_ff of 0.49, 0.59
+and 0.67 fF at slow, typ and fast, comparator_decision 3.50, 2.02 and 1.50 ns with no wrong
+decision, and comparator_noise and the bias start-up did not move.
 
 ## Failures met on the way
 
@@ -118,8 +145,8 @@ schematic value. LVS merges the series strips and compares 74.72 um with 75 um a
 
 - The preamplifier outputs still differ in their wiring (pre_dac has 4.3 fF to nbias and 3.4 fF
   to vdd that pre_hold lacks), which is worth about 90 uV of offset at typ.
-- The shields add about 16 fF of constant capacitance on dac (40.2 fF in all at typ from
-  comparator_cap).
+- The shields add about 21 fF of constant capacitance on dac (42.8 fF in all at typ from
+  comparator_cap, 40.2 fF before the vss track between the follower gate tracks).
 - node_a and node_b still couple by 7.6 fF, mostly through their adjacent full-width tracks in the
   input pair row, and lat_a keeps 4.4 fF to node_a. A scratch run at slow with the lat to node
   coupling cut to 30% gained about 0.2 ns. The input row was left as it is, because its track
