@@ -331,3 +331,97 @@ yet rows.
      - Every bench's minutes is at least twice its run time on a quiet machine: adc_cal 60, trimmed
        80, ratio_mismatch 40, hold_droop 45, model 30, swap_test 20, the flow 40, the others 30.
      - The README's run times beside each bench's minutes.
+
+Review of the hold gate below vss and the dac reset while sampling
+------------------------------------------------------------------
+
+Findings D1 and D2 of the review of the drawn and extracted core led to four changes of the plan:
+a charge pump in the sampler that holds the switch gate below vss in hold, on a new sampler output
+neg; the hold-side device of the copy stack turned off to neg through a new serial_dac input neg;
+c2_gnd asserted in sampling cycles 2 to 10 of every conversion, so that dac is at vss whenever hold
+samples; and the hold and dac wiring of the drawn comparator kept apart. Before any of the first
+three was simulated, a reviewer who had no part in the plan read only the specification and the
+changed plan and worked cases through it by hand calculation, with parameters read from the kit's lv model
+cards. Its figures are estimates. The plan was then changed as the table says, following the
+reviewer's proposed fixes, and those changes were not reviewed again. The comparator's wiring, which
+changes no port and no switch timing, was redrawn and simulated while the review ran.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 28 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - H1
+     - serious
+     - The pump kicked neg below vss as sample fell, while the switch gate (about 40 fF at 1.3 to
+       1.5 V) was still being pulled down onto neg. About 60 fC would land on neg, which has no
+       capacitor in the plan, and leave it near -0.05 V, so hold_step would read 0.8 to 1.1 LSB.
+     - The kick and the release of neg's clamp follow a copy of sample delayed by a few ns, so the
+       switch gate discharges into neg while neg is still clamped to vss. neg gets a capacitor
+       budget (H3).
+     - hold_moving (hold_step) at every corner, and neg at the last decision in the sampler's own
+       bench.
+   * - H2
+     - serious
+     - Sample never rises during reset and calibration, so neg floats there, and every copy pulse
+       through the new copy-gate inverter pushes charge into it. neg would climb to +0.1 to +0.3 V,
+       open the sampler's switch further than today during calibration and shift the second search
+       against the first.
+     - The sampler clamps neg to vss through an NMOS whose gate comes from an inverter between vdd
+       and neg, driven by tie, which is low through reset and calibration and high once cal_done
+       rises. The sampler gets the input tie.
+     - adc_cal and trimmed at every corner (cal_cycles, convert_typ, convert_corners) and
+       ratio_mismatch.
+   * - H3
+     - moderate
+     - neg's capacitance and the leakage into it in hold had no budget: 1 to 5 nA at 85 C from the
+       PMOS that see vdd plus the kick, against a margin of about 50 mV at ff, 85 C and 1.08 V,
+       where the kick is smallest.
+     - About 1 pF on neg, and the PMOS with vdd across them to neg stacked or lengthened. neg must
+       stay below about -0.11 V up to the last decision for hold_step.
+     - The sampler bench: neg over a conversion at fast_1p32V_85C, and hold_moving at every corner.
+   * - H4
+     - low
+     - The gates pass the 1.6 V of the lv gate (about 1.51 V at most), but a PMOS from vdd to neg
+       sees 1.51 V between drain and source at 1.32 V, above the 1.5 V to which the kit's lv corner
+       models are stated.
+     - The kick is about vdd/9 (0.15 V at 1.32 V), and a PMOS that would still see more than 1.5 V
+       is stacked.
+     - hold_moving prints sampler_gate_stress (every gate against its device's other terminals)
+       and the largest drain-source voltage of the sampler's devices.
+   * - H5
+     - low
+     - The copy stack's hold-side device, behind two more inverters, would open after the other
+       two, so its channel charge would go to hold rather than split, about 0.13% of ratio in each
+       search.
+     - All three copy gates go through matched inverter pairs, so they open together.
+     - swap_test (swap_test_error) and ratio_mismatch at every corner.
+   * - H6
+     - low
+     - At power-up the pump's second node couples up with vdd and could leave the first
+       conversion's neg shallower.
+     - Covered by H2: neg is clamped to vss until tie rises after calibration, and the first
+       sampling starts the pump from there.
+     - adc_cal at every corner (its first conversion follows calibration).
+   * - H7
+     - low
+     - The plan's text called only the sampler's pull-down path an n+ diffusion on neg, and the
+       scratch run had all three copy gates below vss, not only the hold-side one.
+     - The serial_dac inverter's NMOS on neg is covered by the kit's latch-up rule like every other
+       device, and hold_step is measured on the circuit as built.
+     - kit_rules (kit_rule_latchup) and hold_moving.
+
+The reviewer found no fault in tracking at slow_1p08V_m40C (the switch gate starts 23 mV lower and
+still reaches about 1.26 V at 243.75 LSB), in the timing of copy against share, in the new c2_gnd
+window against the rule that no precharge switch closes with share (after trim_load c2_gnd closes
+99 ns after share opens, and back-to-back conversions run c2_gnd straight into the first trial's
+own C2 reset), or in hold_ramp and hold_dac_coupling (about 0.14 LSB and 0.025% estimated). It did
+not check run times, whether the comparator's wiring target can be drawn, gate tunnelling, the
+model or the logic benches. Its count of calibration cycles (about 210) differs from the 376 that
+adc_cal measures (row cal_cycles), because the changed plan gave the passes 3, 1 and 1 as if for
+three groups of decisions. They belong to the three groups of votes within each decision, so each
+of the 12 decisions takes 30 cycles after the 16 of the wait.
