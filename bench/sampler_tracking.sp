@@ -20,10 +20,17 @@ vlsb lsb 0 {lsb}
 vin in 0 pwl(0 {input_low} 1.5u {input_low} 1.51u {input_high} 3.5u {input_high} 3.51u {input_low})
 rsource in vin 1k
 
+* TIE
+* Tie is high from the end of calibration on, so the pump runs as in a conversion.
+vtie tie_in 0 {vdd}
+xtie tie tie_in vdd vss sg13g2_buf_1
+
 * DEVICE UNDER TEST
-* The load stands for the comparator's follower gate and the copy switch on hold.
-xsampler vin hold sample vdd vss sampler
+* The load on hold stands for the comparator's follower gate and the copy switch, and the one on
+* neg for the gate of the copy switch that the serial DAC holds at neg.
+xsampler vin hold sample tie neg vdd vss sampler
 xload hold vss cap_cmim w=2u l=2u
+xcopy_gate neg vss cap_cmim w=1.14u l=1.14u
 
 .tran 1n 5.35u
 .save v(hold) v(in) v(sample) v(lsb)
