@@ -27,7 +27,7 @@ vin vin_source 0 {vref/2}
 rin vin_source vin 1k
 
 * DEVICE UNDER TEST
-xdac vref vin c1 dac hold c1_ref c1_gnd c2_ref c2_gnd share copy tie vdd 0 serial_dac
+xdac vref vin c1 dac hold c1_ref c1_gnd c2_ref c2_gnd share copy tie 0 vdd 0 serial_dac
 
 * LOADS
 * The trim array at its mid code stands as 32 minimum units on c1, and hold as about 1 pF.

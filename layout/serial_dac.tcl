@@ -37,13 +37,13 @@ proc tag {net layer x y} {
 
 # Places a device with its bbox centred on x, NMOS with the bottom at y and the gate contact on
 # top, PMOS with the top at y and the gate contact below, and records its D, S and G contacts.
-proc device {name kind w x y} {
+proc device {name kind w x y {l 0.13}} {
     global terminal
     box values 0 0 0 0
     if {$kind eq "sg13_lv_nmos"} {set contacts {topc 1 botc 0}} else {set contacts {topc 0 botc 1}}
     lappend contacts viasrc 0 viadrn 0 viagate 0
     if {[string match x?_share $name]} {lappend contacts diffcov 50}
-    magic::gencell sg13g2::$kind $name w $w l 0.13 nf 1 {*}$contacts
+    magic::gencell sg13g2::$kind $name w $w l $l nf 1 {*}$contacts
     select cell $name
     lassign [box values] x1 y1 x2 y2
     set dx [expr {$x - ($x1 + $x2)/2.0}]
@@ -175,15 +175,22 @@ set devices {
     xm_c2_ref     n 8    28.5  xp_c2_ref     p 4    28.5
     xmi_c2_ref    n 0.5  30.5  xpi_c2_ref    p 1    30.5
     xm_copy_dac   n 0.3  33.5
-    xm_tie        n 0.15 35.0
-    xm_copy_mid   n 0.3  36.5
-    xm_copy_hold  n 0.3  38.0
+    xmi_stack_gate n 0.3 35.5  xpi_stack_gate p 0.6 35.5
+    xmg_stack_gate n 0.4 37.5  xpg_stack_gate p 0.3 37.5
+    xmi_hold_gate n 0.3  39.5  xpi_hold_gate p 0.6  39.5
+    xmg_hold_gate n 0.4  41.5  xpg_hold_gate p 0.3  41.5
+    xmd_hold_gate n 1.9  44.3
+    xm_tie        n 0.15 45.8
+    xm_copy_mid   n 0.3  47.3
+    xm_copy_hold  n 0.3  48.8
 }
+set length {xpg_stack_gate 0.5 xpg_hold_gate 0.5}
 foreach {name kind w x} $devices {
+    set l [expr {[dict exists $length $name] ? [dict get $length $name] : 0.13}]
     if {$kind eq "n"} {
-        device $name sg13_lv_nmos $w [expr {$block_x + $x}] $y_n
+        device $name sg13_lv_nmos $w [expr {$block_x + $x}] $y_n $l
     } else {
-        device $name sg13_lv_pmos $w [expr {$block_x + $x + 0.6}] $y_p
+        device $name sg13_lv_pmos $w [expr {$block_x + $x + 0.6}] $y_p $l
     }
 }
 select clear
@@ -207,18 +214,26 @@ set nets {
     xmd_c2_ref_dac dac c2_ref_n dac     xpd_c2_ref_dac dac c2_ref dac
     xm_c2_ref dac c2_ref vref           xp_c2_ref dac c2_ref_n vref
     xmi_c2_ref c2_ref_n c2_ref vss      xpi_c2_ref c2_ref_n c2_ref vdd
-    xm_copy_dac dac copy copy_dac_side
+    xmi_stack_gate vss copy stack_gate_n          xpi_stack_gate vdd copy stack_gate_n
+    xmg_stack_gate vss stack_gate_n stack_gate    xpg_stack_gate vdd stack_gate_n stack_gate
+    xmi_hold_gate vss copy hold_gate_n            xpi_hold_gate vdd copy hold_gate_n
+    xmg_hold_gate neg hold_gate_n hold_gate       xpg_hold_gate vdd hold_gate_n hold_gate
+    xm_copy_dac dac stack_gate copy_dac_side
     xm_tie copy_dac_side tie vin
-    xm_copy_mid copy_dac_side copy copy_hold_side
-    xm_copy_hold copy_hold_side copy hold
+    xm_copy_mid copy_dac_side stack_gate copy_hold_side
+    xm_copy_hold copy_hold_side hold_gate hold
+    xmd_hold_gate vss hold_gate vss
 }
 
 # TRACKS
 # Metal3 tracks below the NMOS row, between the rows for the gates, and above the PMOS row.
-# hold takes the track next to its device and copy and tie are the only wires near it.
+# hold takes the track next to its device and the copy gates and tie are the only wires near it.
+# The copy gate drivers sit between the dac-side device and the rest of the stack, so that only
+# copy_dac_side, which is tied to vin in a conversion, runs under them and dac stays short.
 set pitch_track 0.8
-set bottom_order {hold copy_hold_side copy_dac_side vin {c1 dac} vref inverted vss}
-set top_order {{c1 dac} vref vss inverted vdd}
+set bottom_order {{hold stack_gate_n hold_gate_n} {copy_hold_side stack_gate hold_gate} copy_dac_side vin
+                  {c1 dac} {vref neg} inverted vss}
+set top_order {{c1 dac stack_gate_n hold_gate_n} {vref stack_gate hold_gate} vss inverted vdd}
 set inverted {c1_ref_n c1_gnd_n share_n c2_gnd_n c2_ref_n}
 set controls {c1_ref c1_gnd share c2_gnd c2_ref copy}
 foreach {region order base step} [list bottom $bottom_order [expr {$y_n - 0.6}] -$pitch_track \
@@ -232,12 +247,15 @@ foreach {region order base step} [list bottom $bottom_order [expr {$y_n - 0.6}] 
 }
 set y_gate [expr {$y_p - 4.68 - 0.6 - $pitch_track}]
 foreach net $controls {set track(gate,$net) $y_gate}
-foreach net [concat $inverted tie] {set track(gate,$net) [expr {$y_gate + $pitch_track}]}
+foreach net [concat $inverted tie stack_gate_n hold_gate_n] {set track(gate,$net) [expr {$y_gate + $pitch_track}]}
+set track(gate,hold_gate) $y_gate
+set track(gate,stack_gate) [expr {$y_gate - 2*$pitch_track}]
 set y_ptap [expr {$track(bottom,vss) - $pitch_track}]
 
 # Links join a net's tracks on Metal4
 set links [list c1 0.0 c1_ref_n 2.5 c1_gnd_n 8.0 share_n 13.5 vref 19.0 vss 20.0 \
-               c2_gnd_n 24.0 c2_ref_n 29.5 dac 32.0]
+               c2_gnd_n 24.0 c2_ref_n 29.5 dac 32.0 \
+               stack_gate_n 36.8 stack_gate 38.9 hold_gate_n 40.8 hold_gate 42.9]
 
 # DROPS
 # The generator's own Via1 and Metal2 on contacts break the Metal2 spacing to the gate pad on
@@ -320,17 +338,23 @@ foreach {net x} $links {
     rect metal4 [expr {$x-0.15}] [expr {[tcl::mathfunc::min {*}$ends]-0.15}] [expr {$x+0.15}] [expr {[tcl::mathfunc::max {*}$ends]+0.15}]
 }
 
+# A vss shield on Metal4 between the dac link and the copy gate drivers, which switch at every
+# copy edge.
+set x [expr {$block_x + 34.6}]
+square via3 $x $track(bottom,vss) 0.3
+rect metal4 [expr {$x-0.15}] [expr {$track(bottom,vss)-0.15}] [expr {$x+0.15}] [expr {$track(top,share_n)+0.15}]
+
 # Ports that leave the block on the right
-set x_edge [expr {$block_x + 40.0}]
-foreach net {hold vin} {lappend reach(bottom,$net) [expr {$x_edge - 0.15}]}
+set x_edge [expr {$block_x + 50.8}]
+foreach net {hold vin neg} {lappend reach(bottom,$net) [expr {$x_edge - 0.15}]}
 
 # TAPS AND WELL
 set x_left [expr {$block_x - 1.0}]
 rect psubdiff $x_left [expr {$y_ptap-0.35}] $x_edge [expr {$y_ptap+0.35}]
 rect psubdiffcont [expr {$x_left+0.2}] [expr {$y_ptap-0.15}] [expr {$x_edge-0.2}] [expr {$y_ptap+0.15}]
-rect nwell $x_left [expr {$y_gate + 2*$pitch_track + 0.3}] [expr {$block_x + 33.0}] [expr {$y_ntap+0.9}]
-rect nsubdiff [expr {$x_left+0.3}] [expr {$y_ntap-0.5}] [expr {$block_x + 32.7}] [expr {$y_ntap+0.5}]
-rect nsubdiffcont [expr {$x_left+0.5}] [expr {$y_ntap-0.15}] [expr {$block_x + 32.5}] [expr {$y_ntap+0.15}]
+rect nwell $x_left [expr {$y_gate + 2*$pitch_track + 0.3}] [expr {$block_x + 43.3}] [expr {$y_ntap+0.9}]
+rect nsubdiff [expr {$x_left+0.3}] [expr {$y_ntap-0.5}] [expr {$block_x + 43.0}] [expr {$y_ntap+0.5}]
+rect nsubdiffcont [expr {$x_left+0.5}] [expr {$y_ntap-0.15}] [expr {$block_x + 42.8}] [expr {$y_ntap+0.15}]
 
 # LABELS
 # Each label sits on its track just past the last via.
@@ -339,7 +363,7 @@ foreach net {vref vss copy_dac_side copy_hold_side} {
     lappend reach(bottom,$net) $x
     set label($net) [list $x $track(bottom,$net)]
 }
-foreach net {hold vin} {set label($net) [list [expr {$x_edge - 0.15}] $track(bottom,$net)]}
+foreach net {hold vin neg} {set label($net) [list [expr {$x_edge - 0.15}] $track(bottom,$net)]}
 set x [expr {[tcl::mathfunc::max {*}$reach(top,vdd)] + 0.8}]
 lappend reach(top,vdd) $x
 set label(vdd) [list $x $track(top,vdd)]
@@ -347,6 +371,9 @@ foreach net [concat $controls tie] {
     set x [expr {[tcl::mathfunc::min {*}$reach(gate,$net)] - 0.8}]
     lappend reach(gate,$net) $x
     set label($net) [list $x $track(gate,$net)]
+}
+foreach net {stack_gate hold_gate} {
+    set label($net) [list [expr {$block_x + [dict get $links $net] + 0.5}] $track(gate,$net)]
 }
 
 # TRACK METAL

@@ -1,4 +1,4 @@
-.subckt serial_dac vref vin c1 dac hold c1_ref c1_gnd c2_ref c2_gnd share copy tie vdd vss
+.subckt serial_dac vref vin c1 dac hold c1_ref c1_gnd c2_ref c2_gnd share copy tie neg vdd vss
 
 * CAPACITORS
 * C1 and C2 are 29 and 30 units of the drawn array. The units are repeated rather than given m,
@@ -106,13 +106,34 @@ xpd_share_c1 c1 share c1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps
 xmd_share_dac dac share_n dac vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u            ; half-size dummy
 xpd_share_dac dac share dac vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u              ; half-size dummy
 
+* COPY GATE DRIVERS
+* The dac-side and middle gates (stack_gate) and the hold-side gate (hold_gate) come from two
+* inverter pairs of the same sizes, so that the three devices open together as they did on one
+* net. At fast_1p32V_85C each ps of skew moves the step that copy leaves on hold by about 8 uV.
+* The dummy gate on hold_gate stands in for the second copy gate and the longer wire of stack_gate.
+* In a conversion hold_gate sits on neg. The last NMOS of its pair has its source on neg and its
+* bulk on vss, and its gate current flows into neg. The last PMOS sees vdd - neg, up to 1.47 V.
+* Stacking it would not divide that, because the inner node of an off stack sits near vdd, so it is
+* made longer instead.
+xmi_stack_gate stack_gate_n copy vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u                 ; closing edge only, copy now sees 1.8 um of gate against 0.9 um before
+xpi_stack_gate stack_gate_n copy vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u                 ; opening edge, copy to gate 0.10 to 0.23 ns over the corners
+xmg_stack_gate stack_gate stack_gate_n vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.116p ad=0.116p ps=1.38u pd=1.38u           ; gate falls in 30 to 57 ps (80 to 30%), 26 to 41 ps from the flip-flop before
+xpg_stack_gate stack_gate stack_gate_n vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u            ; matched to xpg_hold_gate
+xmi_hold_gate hold_gate_n copy vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u                   ; matched to xmi_stack_gate
+xpi_hold_gate hold_gate_n copy vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u                   ; matched to xpi_stack_gate
+xmg_hold_gate hold_gate hold_gate_n neg vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.116p ad=0.116p ps=1.38u pd=1.38u              ; gate current into neg 0.18 nA at fast_1p32V_85C, 0.25 nA at 0.5 um
+xpg_hold_gate hold_gate hold_gate_n vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u               ; 0.15 nA into neg at fast_1p32V_85C, 1.8 nA at 0.13 um
+xmd_hold_gate vss hold_gate vss vss sg13_lv_nmos w=1.9u l=0.13u ng=1 as=0.551p ad=0.551p ps=4.38u pd=4.38u                     ; gate load dummy, 1 to 2 ps of skew on the extracted layout
+
 * COPY TO HOLD
 * Three short NMOS in series, because one off lv NMOS with its gate on vss leaks far more than hold
 * can take at fast_1p32V_85C. Copy only runs near vref/2, where no PMOS would conduct, and its
-* injection cancels in the mean of the two searches, so it has no PMOS and no dummies.
-xm_copy_dac dac copy copy_dac_side vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u   ; 11 kOhm in all, about 30 ns with hold at slow_1p08V_m40C
-xm_copy_mid copy_dac_side copy copy_hold_side vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-xm_copy_hold copy_hold_side copy hold vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+* injection cancels in the mean of the two searches, so it has no PMOS and no dummies. A step of vin
+* still leaked about 0.5 LSB onto hold over a hold at fast_1p32V_85C through the hold-side device,
+* which neg now turns off harder.
+xm_copy_dac dac stack_gate copy_dac_side vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u   ; 11 kOhm in all, about 30 ns with hold at slow_1p08V_m40C
+xm_copy_mid copy_dac_side stack_gate copy_hold_side vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+xm_copy_hold copy_hold_side hold_gate hold vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 
 * TIE TO VIN
 * After calibration copy_dac_side is held at vin, which hold sampled within the pedestal, so the two
