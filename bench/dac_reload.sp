@@ -42,14 +42,14 @@ vin vin_source 0 {vref/2}
 rin vin_source vin 1k
 
 * DEVICE UNDER TEST
-xdac vref vin c1 dac hold c1_ref c1_gnd c2_ref c2_gnd share copy tie vdd 0 serial_dac
+xdac vref vin c1 dac hold c1_ref c1_gnd c2_ref c2_gnd share copy tie neg vdd 0 serial_dac
 xtrim c1 trim0 trim1 trim2 trim3 trim4 trim5 vdd 0 trim_array
 
 * LOADS
 vsample sample_in 0 pulse(0 {vdd} {settle/4} {edge} {edge} {settle/2} 1)
 xbsample sample sample_in vdd 0 sg13g2_buf_2
 vlatch latch 0 0
-xsampler vin hold sample vdd 0 sampler
+xsampler vin hold sample tie neg vdd 0 sampler
 xcomparator hold dac latch out vdd 0 comparator
 
 * CONTROLS

@@ -16,7 +16,7 @@ TRIM_EXPECTED = 31
 CODES = (13, 127, 128, 129)
 
 STANDINS = f""".model ideal_switch sw vt=0.6 vh=0.1 ron=100 roff=1e12
-.subckt serial_dac vref vin c1 dac hold c1_ref c1_gnd c2_ref c2_gnd share copy tie vdd vss
+.subckt serial_dac vref vin c1 dac hold c1_ref c1_gnd c2_ref c2_gnd share copy tie neg vdd vss
 cc1 c1 vss {C1_BASE_F:.6e}
 cc2 dac vss {C2_F:.6e}
 sc1_ref vref c1 c1_ref vss ideal_switch
@@ -31,9 +31,10 @@ rtie tie vss 1meg
 """ + "\n".join(f"s{bit} c1 plate{bit} trim{bit} vss ideal_switch\nc{bit} plate{bit} vss {UNIT_F * 2 ** bit:.6e}"
                 for bit in range(6)) + """
 .ends trim_array
-.subckt sampler vin hold sample vdd vss
+.subckt sampler vin hold sample tie neg vdd vss
 ssample vin hold sample vss ideal_switch
 chold hold vss 1p
+rneg neg vss 1meg
 .ends sampler
 .subckt comparator hold dac latch out vdd vss
 rout out vss 1meg

@@ -26,25 +26,18 @@ vlatch latch_clock 0 pulse(0 {vdd} 0.15u {edge} {edge} 49.6n 100n)
 vlatch_enable latch_enable 0 pulse({vdd} 0 0.11u {edge} {edge} 1u 10u)
 
 * INPUTS
-* Conversion 1 samples the far end, conversion 2 tracks the test input from there and holds it
-* with a still input, and in conversion 3 the input moves to the far end during the hold. In
-* conversions 4 and 5 the input returns to the test level just before sampling and then ramps
-* towards mid scale across the hold, by ramp_small and ramp_large.
-.param ramp_small=30m ramp_large=100m
-vin_low in_low 0 pwl(0 {input_high} 5u {input_high} 5.1u {input_low} 22u {input_low} 22.1u {input_high}
-+ 30.05u {input_high} 30.06u {input_low} 31.11u {input_low} 40.05u {input_low + ramp_small}
-+ 40.06u {input_low} 41.11u {input_low} 50.05u {input_low + ramp_large})
-vin_high in_high 0 pwl(0 {input_low} 5u {input_low} 5.1u {input_high} 22u {input_high} 22.1u {input_low}
-+ 30.05u {input_low} 30.06u {input_high} 31.11u {input_high} 40.05u {input_high - ramp_small}
-+ 40.06u {input_high} 41.11u {input_high} 50.05u {input_high - ramp_large})
+* Conversion 1 samples the far end, and conversion 2 tracks the test input from there and holds
+* it with a still input.
+vin_low in_low 0 pwl(0 {input_high} 5u {input_high} 5.1u {input_low})
+vin_high in_high 0 pwl(0 {input_low} 5u {input_low} 5.1u {input_high})
 rsource_low in_low vin_low 1k
 rsource_high in_high vin_high 1k
 
 * HOLD LOW, DAC AT VREF
 xsample_low sample_low sample_in vdd_sampler vss sg13g2_buf_2
-xsampler_low vin_low hold_low sample_low vdd_sampler vss sampler
+xsampler_low vin_low hold_low sample_low tie_low neg_low vdd_sampler vss sampler
 
-xdac_low vref vin_low c1_low dac_low hold_low c1_ref_low c1_gnd_low c2_ref_low c2_gnd_low share_low copy_low tie_low vdd vss serial_dac
+xdac_low vref vin_low c1_low dac_low hold_low c1_ref_low c1_gnd_low c2_ref_low c2_gnd_low share_low copy_low tie_low neg_low vdd vss serial_dac
 xc1_ref_low c1_ref_low level_low vdd vss sg13g2_buf_2
 xc1_gnd_low c1_gnd_low level_high vdd vss sg13g2_buf_2
 xc2_ref_low c2_ref_low level_high vdd vss sg13g2_buf_2
@@ -59,9 +52,9 @@ xout_low out_low_load out_low vdd vss sg13g2_buf_2
 
 * HOLD HIGH, DAC AT VSS
 xsample_high sample_high sample_in vdd_sampler vss sg13g2_buf_2
-xsampler_high vin_high hold_high sample_high vdd_sampler vss sampler
+xsampler_high vin_high hold_high sample_high tie_high neg_high vdd_sampler vss sampler
 
-xdac_high vref vin_high c1_high dac_high hold_high c1_ref_high c1_gnd_high c2_ref_high c2_gnd_high share_high copy_high tie_high vdd vss serial_dac
+xdac_high vref vin_high c1_high dac_high hold_high c1_ref_high c1_gnd_high c2_ref_high c2_gnd_high share_high copy_high tie_high neg_high vdd vss serial_dac
 xc1_ref_high c1_ref_high level_low vdd vss sg13g2_buf_2
 xc1_gnd_high c1_gnd_high level_high vdd vss sg13g2_buf_2
 xc2_ref_high c2_ref_high level_low vdd vss sg13g2_buf_2
@@ -74,8 +67,8 @@ xlatch_high latch_high latch_clock latch_enable vdd vss sg13g2_and2_2
 xcomp_high hold_high dac_high latch_high out_high vdd vss comparator
 xout_high out_high_load out_high vdd vss sg13g2_buf_2
 
-.tran 1n 50.1u
-.save v(hold_low) v(hold_high) v(xsampler_low.gate) v(xsampler_high.gate) i(vdd_sampler)
+.tran 1n 20.1u
+.save v(hold_low) v(hold_high) i(vdd_sampler)
 
 * TRACKING AND OFFSET
 * Tracking is read just before the switch opens, the offset at the first decision after it.
@@ -94,38 +87,9 @@ xout_high out_high_load out_high vdd vss sg13g2_buf_2
 * Each hold is read from its first decision to its last, 8.9 us apart.
 .meas tran last_low find v(hold_low) at=20.045u
 .meas tran last_high find v(hold_high) at=20.045u
-.meas tran moving_first_low find v(hold_low) at=21.145u
-.meas tran moving_first_high find v(hold_high) at=21.145u
-.meas tran moving_last_low find v(hold_low) at=30.045u
-.meas tran moving_last_high find v(hold_high) at=30.045u
 .meas tran droop_still_low_lsb param='(last_low - first_low)/lsb'
 .meas tran droop_still_high_lsb param='(last_high - first_high)/lsb'
-.meas tran droop_moving_low_lsb param='(moving_last_low - moving_first_low)/lsb'
-.meas tran droop_moving_high_lsb param='(moving_last_high - moving_first_high)/lsb'
 .meas tran hold_droop_lsb param='max(abs(droop_still_low_lsb), abs(droop_still_high_lsb))'
-.meas tran droop_moving_lsb param='max(abs(droop_moving_low_lsb), abs(droop_moving_high_lsb))'
-
-* RAMPS
-.meas tran ramp_small_first_low find v(hold_low) at=31.145u
-.meas tran ramp_small_first_high find v(hold_high) at=31.145u
-.meas tran ramp_small_last_low find v(hold_low) at=40.045u
-.meas tran ramp_small_last_high find v(hold_high) at=40.045u
-.meas tran ramp_large_first_low find v(hold_low) at=41.145u
-.meas tran ramp_large_first_high find v(hold_high) at=41.145u
-.meas tran ramp_large_last_low find v(hold_low) at=50.045u
-.meas tran ramp_large_last_high find v(hold_high) at=50.045u
-.meas tran droop_ramp_small_low_lsb param='(ramp_small_last_low - ramp_small_first_low)/lsb'
-.meas tran droop_ramp_small_high_lsb param='(ramp_small_last_high - ramp_small_first_high)/lsb'
-.meas tran droop_ramp_large_low_lsb param='(ramp_large_last_low - ramp_large_first_low)/lsb'
-.meas tran droop_ramp_large_high_lsb param='(ramp_large_last_high - ramp_large_first_high)/lsb'
-.meas tran droop_ramp_30mv_lsb param='max(abs(droop_ramp_small_low_lsb), abs(droop_ramp_small_high_lsb))'
-.meas tran droop_ramp_100mv_lsb param='max(abs(droop_ramp_large_low_lsb), abs(droop_ramp_large_high_lsb))'
-
-* SWITCH GATE STRESS
-* The kit rates the lv gate at 1.6 V. The gate peaks while the high input is sampled.
-.meas tran gate_max_low max v(xsampler_low.gate)
-.meas tran gate_max_high max v(xsampler_high.gate)
-.meas tran sampler_gate_max_v param='max(gate_max_low, gate_max_high)'
 
 * SAMPLER SUPPLY
 * Two samplers and their clock buffers over one conversion.

@@ -326,26 +326,47 @@ def dac_transients(header, netlist, folder, vref):
     }
 
 
+# In each hold of the sampler deck vin moves to the other two levels, in this order.
+SAMPLER_MOVES = {"low": ("mid", "high"), "mid": ("low", "high"), "high": ("low", "mid")}
+SAMPLER_SLEW = 10e-9
+
+
 def sampler_transient(header, netlist, folder, vref):
     output = run_template("model_sampler", header, netlist, folder)
     levels = ("low", "mid", "high")
-    times = parse_values(output, ["holding"] + [f"open_{level}" for level in levels])
+    times = parse_values(output, ["holding", "moving"] + [f"open_{level}" for level in levels])
     fractions = {"low": 0.1, "mid": 0.5, "high": 0.9}
     waves = read_table(Path(folder) / "model_sampler.txt")
     time, hold, vin = waves["time"], waves["hold"], waves["vin"]
+
+    def slope(start, stop):
+        window = [(moment, value) for moment, value in zip(time, hold) if start <= moment <= stop]
+        return line_fit(*zip(*window))[1]
+
     result = {}
+    couplings = []
     for level in levels:
         opened = times[f"open_{level}"]
-        level_v = fractions[level] * vref
-        result[f"input_{level}_v"] = level_v
+        result[f"input_{level}_v"] = fractions[level] * vref
         # Against the vin pin, not the source: at typ_1p20V_27C and 0.1 vref this deck draws about
         # 1.5 uA out of the core while it tracks (1.47 mV across the 1 kOhm source), which the full
         # circuit's conversions at 12.25 LSB do not show.
         result[f"pedestal_{level}_v"] = value_at(time, hold, opened + PEDESTAL_DELAY) - value_at(time, vin, opened)
-        window = [(moment, value) for moment, value in zip(time, hold)
-                  if opened + DROOP_START <= moment <= opened + times["holding"] - DROOP_END]
-        result[f"droop_{level}_v_per_s"] = line_fit(*zip(*window))[1]
+        result[f"droop_{level}_{level}_v_per_s"] = slope(opened + DROOP_START, opened + times["holding"] - DROOP_END)
+        for number, other in enumerate(SAMPLER_MOVES[level]):
+            moved = opened + times["holding"] + number * times["moving"]
+            settled = moved + SAMPLER_SLEW + DROOP_START
+            result[f"droop_{level}_{other}_v_per_s"] = slope(settled, moved + times["moving"] - DROOP_END)
+            before = moved - DROOP_END
+            step = value_at(time, vin, settled) - value_at(time, vin, before)
+            couplings.append((value_at(time, hold, settled) - value_at(time, hold, before)) / step)
+    result["vin_coupling"] = sum(couplings) / len(couplings)
     return result
+
+
+def dac_coupling(header, netlist, folder):
+    output = run_template("model_coupling", header, netlist, folder)
+    return parse_values(output, ["dac_coupling"])
 
 
 def comparator_offset(header, netlist, folder, name="model_offset"):
@@ -373,6 +394,7 @@ def measure(header, netlist, folder):
     middle = parameters["c1_f"] + parameters[f"trim_weight{TRIM_BITS - 1}_f"]
     parameters["ratio_mid_ac_pct"] = (middle / parameters["c2_f"] - 1) * 100
     parameters.update(sampler_transient(header, netlist, folder, vref))
+    parameters.update(dac_coupling(header, netlist, folder))
     parameters["comparator_offset_v"] = comparator_offset(header, netlist, folder)
     parameters["comparator_noise_v"] = comparator_noise(header, netlist, folder)
     check_finite(parameters)

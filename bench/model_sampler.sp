@@ -1,19 +1,22 @@
-Pedestal and droop of hold on the drawn analog core at 0.1, 0.5 and 0.9 vref
+Pedestal and droop of hold on the drawn analog core, held at 0.1, 0.5 and 0.9 vref
 
 * Hold tracks the low input through the wait, then each input is tracked for 1 us and held for
-* 2.2 us with vin still. Vin moves only while sample is closed.
-.param wait=2u track=1u holding=2.2u edge=0.2n slew=10n
+* 2.2 us with vin still. In the same hold, vin then sits at each of the other two levels for
+* 1.5 us, so that the droop is read for every pair of hold and vin levels, and the steps of vin
+* give its feedthrough onto hold.
+.param wait=2u track=1u holding=2.2u moving=1.5u edge=0.2n slew=10n
 .param input_low={0.1*vref} input_mid={0.5*vref} input_high={0.9*vref}
 .param open_low={wait}
-.param close_mid={open_low + holding}
+.param close_mid={open_low + holding + 2*moving}
 .param open_mid={close_mid + track}
-.param close_high={open_mid + holding}
+.param close_high={open_mid + holding + 2*moving}
 .param open_high={close_high + track}
-.param stop={open_high + holding}
+.param stop={open_high + holding + 2*moving}
 .csparam open_low={open_low}
 .csparam open_mid={open_mid}
 .csparam open_high={open_high}
 .csparam holding={holding}
+.csparam moving={moving}
 .csparam stop={stop}
 .csparam input_low={input_low}
 .csparam input_mid={input_mid}
@@ -24,8 +27,14 @@ vdd vdd 0 {vdd}
 vref vref_source 0 {vref}
 rref vref_source vref 50
 xcref vref 0 cap_cmim w=115u l=115u
-vin vin_source 0 pwl(0 {input_low} {close_mid} {input_low} {close_mid+slew} {input_mid}
-+ {close_high} {input_mid} {close_high+slew} {input_high})
+vin vin_source 0 pwl(0 {input_low}
++ {open_low+holding} {input_low} {open_low+holding+slew} {input_mid}
++ {open_low+holding+moving} {input_mid} {open_low+holding+moving+slew} {input_high}
++ {close_mid} {input_high} {close_mid+slew} {input_mid}
++ {open_mid+holding} {input_mid} {open_mid+holding+slew} {input_low}
++ {open_mid+holding+moving} {input_low} {open_mid+holding+moving+slew} {input_high}
++ {open_high+holding} {input_high} {open_high+holding+slew} {input_low}
++ {open_high+holding+moving} {input_low} {open_high+holding+moving+slew} {input_mid})
 rin vin_source vin 1k
 
 * DEVICE UNDER TEST
@@ -66,6 +75,7 @@ echo "open_low = $&open_low"
 echo "open_mid = $&open_mid"
 echo "open_high = $&open_high"
 echo "holding = $&holding"
+echo "moving = $&moving"
 echo "input_low = $&input_low"
 echo "input_mid = $&input_mid"
 echo "input_high = $&input_high"

@@ -1,7 +1,7 @@
 set top grisar_analog
 set blocks {sampler serial_dac trim_array comparator}
-set ports(sampler) {vin hold sample vdd vss}
-set ports(serial_dac) {vref vin c1 dac hold c1_ref c1_gnd c2_ref c2_gnd share copy tie vdd vss}
+set ports(sampler) {vin hold sample tie neg vdd vss}
+set ports(serial_dac) {vref vin c1 dac hold c1_ref c1_gnd c2_ref c2_gnd share copy tie neg vdd vss}
 set ports(trim_array) {c1 trim0 trim1 trim2 trim3 trim4 trim5 vdd vss}
 set ports(comparator) {hold dac latch out vdd vss}
 set supply_layer(sampler) metal3
@@ -106,7 +106,7 @@ lassign [pin sampler hold] px py
 lassign [pin comparator hold] qx qy
 set channel_x [expr {$cx - 7.0}]
 set low_y -47.0
-rect metal3 $hx [expr {$hy - 0.15}] [expr {$px + 0.15}] [expr {$hy + 0.15}]
+rect metal3 [expr {min($hx, $px) - 0.15}] [expr {$hy - 0.15}] [expr {max($hx, $px) + 0.15}] [expr {$hy + 0.15}]
 stack_at hold_dac metal3 metal4 $px $hy
 rect metal4 [expr {$px - 0.15}] $py [expr {$px + 0.15}] $hy
 rect metal4 [expr {$px - 0.15}] [expr {$low_y - 0.15}] $channel_x [expr {$low_y + 0.15}]
@@ -123,6 +123,21 @@ stack_at vin_dac metal3 metal4 $vin_x $vy
 rect metal4 [expr {$vin_x - 0.15}] $wy [expr {$vin_x + 0.15}] $vy
 stack_at vin_down metal3 metal4 $vin_x $wy
 rect metal3 $vin_x [expr {$wy - 0.15}] $wx [expr {$wy + 0.15}]
+
+# NEG AND TIE
+# Each leaves the DAC's switch block on Metal3 and drops onto its sampler track through a Metal5
+# run, which passes over the hold and vin wiring on Metal3 and Metal4. neg enters its track from the
+# right end and tie from the left end, where the sampler labels them.
+proc drop_to_sampler {net} {
+    lassign [pin serial_dac $net] dx dy
+    lassign [pin sampler $net] sx sy
+    rect metal3 $dx [expr {$dy - 0.15}] [expr {$sx + 0.15}] [expr {$dy + 0.15}]
+    stack_at ${net}_turn metal3 metal5 $sx $dy
+    rect metal5 [expr {$sx - 0.3}] $sy [expr {$sx + 0.3}] $dy
+    stack_at ${net}_down metal3 metal5 $sx $sy
+}
+drop_to_sampler neg
+drop_to_sampler tie
 
 # PORTS
 # Each port is labelled on a small piece of its block's pin metal. The supplies of the four blocks

@@ -50,7 +50,9 @@ module grisar_analog_model #(
   real copy_error_v = 0.0;
   real input_level_v[3];               // vin of the sampler points, ascending
   real pedestal_v[3];
-  real droop_v_per_s[3];
+  real droop_v_per_s[3][3];            // [hold level][vin level]
+  real vin_coupling = 0.0;             // share of a vin move that reaches a floating hold
+  real dac_coupling = 0.0;             // share of a dac move that reaches a floating hold
   real dac_droop_v_per_s = 0.0;        // leakage onto dac, as a drift of dac alone
   real comparator_offset_v = 0.0;
   real comparator_noise_v = 0.0;
@@ -66,6 +68,7 @@ module grisar_analog_model #(
   real v_c1 = 0.0;
   real v_dac = 0.0;
   real v_hold = 0.0;
+  real vin_seen = 0.0;                 // vin at the last update
   real last_time = 0.0;
   logic [8:0] closed = '0;             // switch states at the last update
 
@@ -73,7 +76,7 @@ module grisar_analog_model #(
     foreach (trim_weight_f[k]) trim_weight_f[k] = 2.1e-15 * (2.0 ** k);
     input_level_v = '{0.045, 0.225, 0.405};
     pedestal_v = '{0.0, 0.0, 0.0};
-    droop_v_per_s = '{0.0, 0.0, 0.0};
+    foreach (droop_v_per_s[h, v]) droop_v_per_s[h][v] = 0.0;
   end
 
   // PARAMETER FILE
@@ -95,7 +98,7 @@ module grisar_analog_model #(
       end
     end
     $fclose(handle);
-    if (found != 32) $fatal(1, "model: %s sets %0d of the 32 parameters", path, found);
+    if (found != 40) $fatal(1, "model: %s sets %0d of the 40 parameters", path, found);
   endtask
 
   function automatic int assign_parameter(input string name, input real value);
@@ -126,9 +129,17 @@ module grisar_analog_model #(
     else if (name == "pedestal_low_v") pedestal_v[0] = value;
     else if (name == "pedestal_mid_v") pedestal_v[1] = value;
     else if (name == "pedestal_high_v") pedestal_v[2] = value;
-    else if (name == "droop_low_v_per_s") droop_v_per_s[0] = value;
-    else if (name == "droop_mid_v_per_s") droop_v_per_s[1] = value;
-    else if (name == "droop_high_v_per_s") droop_v_per_s[2] = value;
+    else if (name == "droop_low_low_v_per_s") droop_v_per_s[0][0] = value;
+    else if (name == "droop_low_mid_v_per_s") droop_v_per_s[0][1] = value;
+    else if (name == "droop_low_high_v_per_s") droop_v_per_s[0][2] = value;
+    else if (name == "droop_mid_low_v_per_s") droop_v_per_s[1][0] = value;
+    else if (name == "droop_mid_mid_v_per_s") droop_v_per_s[1][1] = value;
+    else if (name == "droop_mid_high_v_per_s") droop_v_per_s[1][2] = value;
+    else if (name == "droop_high_low_v_per_s") droop_v_per_s[2][0] = value;
+    else if (name == "droop_high_mid_v_per_s") droop_v_per_s[2][1] = value;
+    else if (name == "droop_high_high_v_per_s") droop_v_per_s[2][2] = value;
+    else if (name == "vin_coupling") vin_coupling = value;
+    else if (name == "dac_coupling") dac_coupling = value;
     else if (name == "dac_droop_v_per_s") dac_droop_v_per_s = value;
     else if (name == "comparator_offset_v") comparator_offset_v = value;
     else if (name == "comparator_noise_v") comparator_noise_v = value;
@@ -181,8 +192,12 @@ module grisar_analog_model #(
     return interpolate(x, pedestal_v[0], pedestal_v[1], pedestal_v[2]);
   endfunction
 
-  function automatic real droop(input real x);
-    return interpolate(x, droop_v_per_s[0], droop_v_per_s[1], droop_v_per_s[2]);
+  // Droop is interpolated over hold at each simulated vin, then over vin.
+  function automatic real droop(input real held, input real x);
+    real at_vin[3];
+    for (int v = 0; v < 3; v++)
+      at_vin[v] = interpolate(held, droop_v_per_s[0][v], droop_v_per_s[1][v], droop_v_per_s[2][v]);
+    return interpolate(x, at_vin[0], at_vin[1], at_vin[2]);
   endfunction
 
   // CHARGE EXCHANGE
@@ -217,7 +232,7 @@ module grisar_analog_model #(
     end
     if (!closed[5] && closed[6]) exchange(v_dac, v_hold, c2_f, cs_f, $exp(-dt / copy_tau_s));
 
-    if (!closed[0] && !closed[6]) v_hold += droop(v_hold) * dt;
+    if (!closed[0] && !closed[6]) v_hold += droop(v_hold, vin) * dt;
 
     // The leakage current onto dac spreads over every node that dac is joined to.
     if (!closed[3] && !closed[4]) begin
@@ -290,10 +305,15 @@ module grisar_analog_model #(
 
   // The StrongARM latch decides when its clock rises, and the set-reset latch keeps the result.
   always @(now_closed) begin
-    real difference;
+    real difference, dac_before;
+    dac_before = v_dac;
     advance(($realtime - last_time) * 1e-9);
     last_time = $realtime;
     open_switches(closed & ~now_closed);
+
+    // A floating hold follows part of every move of dac and vin.
+    if (!closed[0] && !closed[6]) v_hold += dac_coupling * (v_dac - dac_before) + vin_coupling * (vin - vin_seen);
+    vin_seen = vin;
     if (now_closed[8] && !closed[8]) begin
       difference = v_hold - v_dac - comparator_offset_v - offset_shift_v;
       if (noise_on) difference += comparator_noise_v * gaussian();

@@ -234,7 +234,10 @@ module grisar_sequencer #(
 
       CONVERTING: begin
         if (count_next < 9'(SAMPLE_CYCLES)) begin
+          // C2 reset after the first sampling cycle, so that dac is at vss when hold samples and
+          // the reset never closes within a cycle of a share opening.
           sample_d = 1'b1;
+          c2_gnd_d = (count_next != '0);
         end else if (count_next < 9'(TRIAL_END)) begin
           if (trial_step_next == 5'(2 * (8 - trial_next))) begin
             latch_d = 1'b1;

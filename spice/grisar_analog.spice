@@ -7,8 +7,8 @@
 + trim0 trim1 trim2 trim3 trim4 trim5 out vdd vss
 
 * BLOCKS
-xsampler vin hold sample vdd vss sampler
-xdac vref vin c1 dac hold c1_ref c1_gnd c2_ref c2_gnd share copy tie vdd vss serial_dac
+xsampler vin hold sample tie neg vdd vss sampler
+xdac vref vin c1 dac hold c1_ref c1_gnd c2_ref c2_gnd share copy tie neg vdd vss serial_dac
 xtrim c1 trim0 trim1 trim2 trim3 trim4 trim5 vdd vss trim_array
 xcomparator hold dac latch out vdd vss comparator
 

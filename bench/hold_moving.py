@@ -1,0 +1,125 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import model_parameters
+import model_sim
+from trim_search import parse_values
+
+BENCH = Path(__file__).resolve().parent
+SAMPLER = BENCH.parent / "spice" / "sampler.spice"
+DECK_TIMEOUT = 2700   # s; the transient takes about 18 minutes at fast_1p32V_85C
+MODEL_SOURCES = ["model/grisar_analog_model.sv", "model/moving_tb.sv"]
+CASES = {1: ("step_up_lsb", "step_down_lsb"), 2: ("ramp_30mv_up_lsb", "ramp_30mv_down_lsb"),
+         3: ("ramp_100mv_up_lsb", "ramp_100mv_down_lsb")}
+FIGURES = [name for pair in CASES.values() for name in pair] + ["hold_step_lsb", "hold_ramp_lsb",
+                                                                 "sampler_gate_stress_v", "sampler_drain_source_v"]
+SIDES = ("low", "high")
+
+
+def sampler_devices(path=SAMPLER):
+    """(drain, gate, source, bulk) of every MOS device of the sampler subcircuit, and its port names."""
+    ports, devices = None, []
+    for line in Path(path).read_text().splitlines():
+        fields = line.split(";")[0].split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt":
+            ports = fields[2:]
+        elif fields[0].lower().startswith("x") and len(fields) > 5 and fields[5] in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            devices.append(tuple(fields[1:5]))
+    if not ports or not devices:
+        raise RuntimeError(f"{path}: no sampler subcircuit with MOS devices")
+    return ports, devices
+
+
+def core_node(name, ports, side):
+    """The deck's node for a sampler node inside the core of one side."""
+    outside = {"vin": f"vin_{side}", "hold": f"hold_{side}", "sample": "sample", "tie": "tie", "vdd": "vdd",
+               "vss": "vss", "neg": f"xcore_{side}.neg"}
+    if name in ports:
+        if name not in outside:
+            raise RuntimeError(f"sampler port {name} has no node in the deck")
+        return outside[name]
+    return f"xcore_{side}.xsampler_{name}"
+
+
+def stress_lines(ports, devices):
+    """The save line and the let lines of the deck's stress section."""
+    gate_pairs, drain_pairs = set(), set()
+    for drain, gate, source, bulk in devices:
+        gate_pairs.update(tuple(sorted((gate, other))) for other in (drain, source, bulk) if other != gate)
+        if drain != source:
+            drain_pairs.add(tuple(sorted((drain, source))))
+    nodes, lets = set(), []
+    for side in SIDES:
+        for target, pairs in (("stress", gate_pairs), ("drain_source", drain_pairs)):
+            for first, second in sorted(pairs):
+                a, b = core_node(first, ports, side), core_node(second, ports, side)
+                nodes.update((a, b))
+                lets.append(f"let {target} = max({target}, vecmax(abs(v({a}) - v({b}))))")
+    return "save " + " ".join(sorted(nodes)), lets
+
+
+def deck(header, netlist):
+    text = model_parameters.deck_text(BENCH / "hold_moving.sp", header, netlist, mark_end=True)
+    save, lets = stress_lines(*sampler_devices())
+    for marker, lines in (("* STRESS NODES", [save]), ("* STRESS PAIRS", lets)):
+        if text.count(marker) != 1:
+            raise RuntimeError(f"hold_moving.sp must hold the line {marker!r} once")
+        text = text.replace(marker, "\n".join(lines))
+    return text
+
+
+def model_cases(binary, parameter_file, folder):
+    """{figure: LSB} of the model's run of the same moving inputs."""
+    log = folder / "moving.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["vvp", "-n", str(binary), f"+params={parameter_file}", "+out=moving.txt"],
+                                stdout=handle, stderr=subprocess.STDOUT, cwd=folder, timeout=600)
+    text = log.read_text()
+    if result.returncode != 0 or "FATAL" in text or "$finish called" not in text:
+        raise RuntimeError(f"the model's moving-input run failed; see {log}")
+    found = {}
+    for line in (folder / "moving.txt").read_text().splitlines():
+        fields = line.split()
+        if len(fields) != 4 or fields[0] != "case" or int(fields[1]) not in CASES:
+            raise RuntimeError(f"moving.txt: unparsed line {line!r}")
+        low, high = CASES[int(fields[1])]
+        found[low], found[high] = float(fields[2]), float(fields[3])
+    if len(found) != 2 * len(CASES):
+        raise RuntimeError(f"moving.txt holds {len(found)} of the {2 * len(CASES)} figures")
+    return found
+
+
+def main():
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    folder = Path(os.environ["SIGNOFF_DIR"])
+
+    # TRANSISTORS
+    output = model_parameters.run_deck("hold_moving", deck(header, netlist), folder, timeout=DECK_TIMEOUT)
+    circuit = parse_values(output, FIGURES)
+
+    # MODEL
+    parameters = model_parameters.measure(header, netlist, folder)
+    parameter_file = folder / "model_parameters.txt"
+    model_parameters.write_parameters(parameters, parameter_file)
+    binary = model_sim.compile_model(folder, MODEL_SOURCES, "moving")
+    model = model_cases(binary, parameter_file, folder)
+    agreement = max(abs(model[name] - circuit[name]) for name in model)
+
+    for name in FIGURES:
+        print(f"{name} = {circuit[name]:.6g}")
+    for name, value in model.items():
+        print(f"model_{name} = {value:.6g}")
+    print(f"model_vin_coupling_pct = {100 * parameters['vin_coupling']:.6g}")
+    print(f"model_dac_coupling_pct = {100 * parameters['dac_coupling']:.6g}")
+    print(f"model_moving_agreement_lsb = {agreement:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ValueError, KeyError, OSError, RuntimeError) as error:
+        sys.exit(f"hold_moving: {error}")
