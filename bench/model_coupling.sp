@@ -35,7 +35,8 @@ xout out_load out vdd 0 sg13g2_buf_1
 
 .control
 save hold dac
-tran 1n 5.05u
+* The run starts with every node at zero; the comparator bias settles before the first read.
+tran 1n 5.05u uic
 compose reads values 1.95e-6 2.95e-6 3.95e-6 4.95e-6
 let total = 0
 let index = 0

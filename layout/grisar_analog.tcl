@@ -115,14 +115,16 @@ rect metal3 $channel_x [expr {$qy - 0.15}] $qx [expr {$qy + 0.15}]
 stack_at hold_channel metal3 metal4 $channel_x $qy
 
 # VIN
+# Vin drops to the sampler on Metal5 right of the sampler's vin pin, away from the hold drop and the
+# top plate of Cs, and enters its track from the right.
 lassign [pin serial_dac vin] vx vy
 lassign [pin sampler vin] wx wy
-set vin_x [expr {$px - 4.0}]
-rect metal3 $vx [expr {$vy - 0.15}] $vin_x [expr {$vy + 0.15}]
-stack_at vin_dac metal3 metal4 $vin_x $vy
-rect metal4 [expr {$vin_x - 0.15}] $wy [expr {$vin_x + 0.15}] $vy
-stack_at vin_down metal3 metal4 $vin_x $wy
-rect metal3 $vin_x [expr {$wy - 0.15}] $wx [expr {$wy + 0.15}]
+set vin_x [expr {$wx + 6.0}]
+rect metal3 $vx [expr {$vy - 0.15}] [expr {$vin_x + 0.15}] [expr {$vy + 0.15}]
+stack_at vin_turn metal3 metal5 $vin_x $vy
+rect metal5 [expr {$vin_x - 0.3}] $wy [expr {$vin_x + 0.3}] $vy
+stack_at vin_down metal3 metal5 $vin_x $wy
+rect metal3 $wx [expr {$wy - 0.15}] $vin_x [expr {$wy + 0.15}]
 
 # NEG AND TIE
 # Each leaves the DAC's switch block on Metal3 and drops onto its sampler track through a Metal5

@@ -1,0 +1,70 @@
+# Hold with a moving input, and hold following dac
+
+Two faults of the drawn core (findings D1 and D2 of the design review) made a code depend on what the
+input did after sampling and on the input before it. Both are mended, and hold_moving and
+hold_dac_coupling hold them at every corner.
+
+## Leakage onto hold with vin moving (D1)
+
+An lv NMOS with its gate on vss conducts by subthreshold leakage whenever one of its terminals sits
+near vss. In hold the sampler's switch (0.15/0.13 um) and the hold-side device of the copy stack
+are both such devices between vin and hold, the copy stack through its node that the tie joins to
+vin after calibration. With a still input they see almost no voltage, so hold_droop never showed
+them.
+
+The first hold_moving run at fast_1p32V_85C, on the extracted core of b33166c with the bench as
+committed later, read 2.39 LSB for a full-scale step of vin 1 us after sampling and 1.21 LSB for a
+100 mV ramp from the bottom of the range. Scratch runs of the same core at the same corner, each with
+one path's gates held at -0.2 V by an ideal source in hold, split the step's error at the last
+decision:
+
+| Case | Step up (LSB) | Step down (LSB) |
+|---|---|---|
+| as drawn | 2.32 | -2.39 |
+| sampler switch gate at -0.2 V | 0.88 | -0.83 |
+| and the three copy gates at -0.2 V | 0.37 | -0.36 |
+| still input, as drawn | 0.03 | -0.03 |
+
+What is left with both paths off is capacitive feedthrough from vin, about 0.4 LSB at the step. The
+extracted core had 0.95 fF from hold to vin, 0.45 fF of it inside the sampler and the rest in the
+core's vin drop, which ran 4 um beside the hold drop for about 28 um.
+
+## Fix
+
+- The sampler pulls its switch gate to a new node neg in hold. A charge pump in the sampler holds
+  neg at vss while sampling and about vdd/8.5 below vss in hold (-0.153 V at fast_1p32V_85C on the
+  extracted sampler), and clamps it to vss while tie is low, through reset and calibration. The pump
+  follows sample about 15 ns late, so the switch gate's charge goes to vss before neg is kicked down
+  (review H1).
+- serial_dac drives the hold-side copy device from its own inverter pair, whose low rail is neg,
+  and the two other stack devices from a matched pair on vss (review H5).
+- The core routes neg and tie from serial_dac to the sampler on Metal5, and vin drops to the sampler
+  on Metal5 right of its pin, away from the hold drop and the top plate of Cs. That took the hold to
+  vin capacitance of the extracted core from 0.95 to 0.61 fF.
+
+The worst gate voltage of a sampler device against another of its terminals is 1.53 V at
+fast_1p32V_85C, and the largest drain-source voltage 1.47 V (xmps, from boot_top to the gate in
+hold), against the kit's 1.6 V rating of the lv gate and the 1.5 V to which its lv models are stated.
+
+## Hold following dac (D2)
+
+hold_dac_coupling floats hold after sampling and steps dac across the range by resetting and
+charging C2. On the extracted core of b33166c at fast_1p32V_85C hold followed 0.224% of every dac
+step. The extraction put 1.83 fF between hold and dac inside the comparator, where the hold and dac
+gate tracks of the followers ran side by side for about 36 um with no vss track between them. The
+comparator now draws that vss track and puts the dac track below hold, which left 0.069 fF in the
+comparator and 0.16 fF in the core, and hold_dac_coupling read 0.035% at fast_1p32V_85C.
+
+What remains is the same for every conversion, because the sequencer now resets C2 from the second
+sampling cycle on, so dac sits at vss whenever hold samples. A code therefore no longer carries the
+input before it.
+
+## Model
+
+The model takes the droop of hold at nine pairs of hold and vin levels (0.1, 0.5 and 0.9 vref), the
+share of a vin step that reaches a floating hold, and the share of a dac step, all simulated on the
+extracted core at the bench's corner. hold_moving runs the same moving cases on the model and prints
+the largest difference from the transistors (model_moving_agreement). The model's droop comes from a
+deck in which the latch rests and dac is reset, and there hold drifts up by about 0.016 LSB a
+microsecond at fast_1p32V_85C, more than in the conversions. So the model reads the step up about
+0.2 LSB above the transistors at that corner, inside the row's 0.25 LSB.
