@@ -312,6 +312,37 @@ yet rows.
      - Failing case
      - Fix
      - Test or run
+   * - D1
+     - serious
+     - The sampler's off switch and the copy stack's hold-side device, lv NMOS with their gates on
+       vss, leaked onto hold whenever vin moved after sampling: a full-scale step of vin 1 us
+       after sampling moved hold by 2.39 LSB and a 100 mV ramp by 1.21 LSB at fast_1p32V_85C
+       (hold_moving on the extracted core of b33166c), against the 1.5 LSB that every corner
+       allows for the whole conversion.
+     - The sampler holds its switch gate at neg, about vdd/8.5 below vss, in hold, from a charge
+       pump of its own; the copy stack's hold-side gate goes to neg through its own inverter pair;
+       the core's vin drop moves away from hold (0.95 to 0.61 fF). See the review of the hold gate
+       below vss and the note on the moving input.
+     - hold_moving at every corner: rows hold_step (0.5 LSB), hold_ramp (0.25 LSB) and
+       sampler_gate_stress (1.6 V), and the same bench at the four crossings (``make crossings``).
+   * - D2
+     - serious
+     - Hold followed 0.224% of every dac step at fast_1p32V_85C (hold_dac_coupling on the extracted
+       core of b33166c), through 1.83 fF between the follower gate tracks of hold and dac inside the
+       comparator, and dac still held the previous conversion's last trial when hold sampled.
+     - The comparator draws a vss track between the two tracks (0.069 fF left), and the sequencer
+       resets C2 in sampling cycles 2 to 10, so dac is at vss whenever hold samples.
+     - hold_dac_coupling at every corner (row hold_dac_coupling, 0.05%); adc_cal converts inputs
+       that each follow one more than 100 LSB away.
+   * - D5
+     - moderate
+     - The model's droop depended on hold alone, measured with vin still, and it had no coupling
+       from dac or vin onto a floating hold, so no moving-input case could be run on it.
+     - The model takes the droop at nine pairs of hold and vin levels, the share of a vin step and
+       the share of a dac step that reach a floating hold, each simulated on the extracted core at
+       the bench's corner. The leakage onto dac by voltage is left to finding D3.
+     - hold_moving runs the moving cases on the model beside the transistors (row
+       model_moving_agreement, 0.25 LSB); model_agreement on the four inputs.
    * - D9
      - moderate
      - CI took 97 minutes and 641 CPU minutes on 8 cores, against an aim of 30 minutes.
