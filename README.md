@@ -147,11 +147,11 @@ signoff/grisar.toml leaves a few minutes of wall time unused; no run has tried a
 
 | Block | Schematic | Layout | Ports |
 |---|---|---|---|
-| sampler | spice/sampler.spice | layout/sampler.tcl | vin hold sample vdd vss |
-| serial_dac | spice/serial_dac.spice | layout/serial_dac.tcl | vref vin c1 dac hold c1_ref c1_gnd c2_ref c2_gnd share copy tie vdd vss |
+| sampler | spice/sampler.spice | layout/sampler.tcl | vin hold sample tie neg vdd vss |
+| serial_dac | spice/serial_dac.spice | layout/serial_dac.tcl | vref vin c1 dac hold c1_ref c1_gnd c2_ref c2_gnd share copy tie neg vdd vss |
 | trim_array | spice/trim_array.spice | layout/trim_array.tcl | c1 trim0 ... trim5 vdd vss |
 | comparator | spice/comparator.spice | layout/comparator.tcl | hold dac latch out vdd vss |
-| grisar_analog | spice/grisar_analog.spice | layout/grisar_analog.tcl | the four blocks and the hold, dac, c1 and vin wiring between them; ports vin vref hold dac c1 sample c1_ref c1_gnd c2_ref c2_gnd share copy tie latch trim0 ... trim5 out vdd vss |
+| grisar_analog | spice/grisar_analog.spice | layout/grisar_analog.tcl | the four blocks and the hold, dac, c1, vin, neg and tie wiring between them; ports vin vref hold dac c1 sample c1_ref c1_gnd c2_ref c2_gnd share copy tie latch trim0 ... trim5 out vdd vss |
 | grisar_core | spice/grisar_core.spice | none (schematic) | grisar_analog, the kit standard cells that drive every control input, and the kit flip-flops that register share (rising edge) and copy (falling edge) |
 | grisar_sequencer | rtl/grisar_sequencer.sv | routed by the kit's stock OpenROAD flow (flow/), not committed | clk rst_n comp trim_load trim_in[5:0], switch controls (share_next and copy_next one cycle ahead), trim[5:0] cal_done data[7:0] valid |
 
