@@ -12,6 +12,28 @@ LOADED_START = "1.8u"
 LOADED_STOP = "42.0u"
 
 
+def calibrating_deck(header, netlist, step="1n"):
+    """Text of the adc_cal deck as it stands, with step as tran's step and largest step."""
+    with open(os.path.join(ROOT, "bench", "adc_cal.sp")) as handle:
+        lines = handle.read().splitlines()
+
+    replaced = {"tran": 0, "cosim": 0}
+    out = [lines[0], f".include {header}", f".include {netlist}"]
+    for line in lines[1:]:
+        if line.startswith(".include spice/"):
+            line = f".include {os.path.join(ROOT, line.split()[1])}"
+        elif line.startswith("tran 1n "):
+            line = f"tran {step} " + line[len("tran 1n "):]
+            replaced["tran"] += 1
+        elif "$ROOT/" in line:
+            line = line.replace("$ROOT/", ROOT + "/")
+            replaced["cosim"] += 1
+        out.append(line)
+    if replaced != {"tran": 1, "cosim": 1}:
+        raise ValueError(f"adc_cal deck does not have the expected lines: {replaced}")
+    return "\n".join(out) + "\n"
+
+
 def loaded_deck(code, header, netlist):
     """Text of the adc_cal deck with trim_load high and code on trim_in."""
     with open(os.path.join(ROOT, "bench", "adc_cal.sp")) as handle:

@@ -30,7 +30,9 @@ iprobe_dac 0 dac dc 0 ac {probe_dac}
 iprobe_hold 0 hold dc 0 ac {probe_hold}
 
 * CONTROLS
-* Tie is high as in a conversion, so copy's inner node sits at vin.
+* Tie is low, as in calibration, so the sampler's clamp holds neg at vss. With tie high neg has no DC
+* path, because only the pump sets it in a conversion, and the operating point at typ_1p20V_27C needed
+* source stepping. Tie high there read dac 2.4e-5 and hold 5.4e-6 of their capacitance higher.
 vlow low 0 0
 vhigh high 0 {vdd}
 xbc1_ref c1_ref low vdd 0 sg13g2_buf_2
@@ -39,7 +41,7 @@ xbc2_ref c2_ref low vdd 0 sg13g2_buf_2
 xbc2_gnd c2_gnd low vdd 0 sg13g2_buf_2
 xbshare share low vdd 0 sg13g2_buf_2
 xbcopy copy low vdd 0 sg13g2_buf_2
-xbtie tie high vdd 0 sg13g2_buf_1
+xbtie tie low vdd 0 sg13g2_buf_1
 xbsample sample low vdd 0 sg13g2_buf_2
 xblatch latch low vdd 0 sg13g2_buf_2
 

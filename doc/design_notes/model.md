@@ -50,7 +50,10 @@ bench/model_parameters.py measures every parameter on the extracted netlists at 
 before each model run: the capacitances from .ac, the settling, injection, pedestal and droop from two
 short transients of grisar_analog driven through kit buffers (the second ends with dac floating for
 1 us at vref/2, which gives the leakage onto dac), the offset from a DC sweep and the noise
-from the comparator_noise deck. It also prints the swap ratio at code 32 from a transient next to the
+from the comparator_noise deck. The capacitance run holds tie low, as in calibration, so that the sampler's clamp
+gives neg a DC path; with tie high the operating point at typ_1p20V_27C needed source stepping, and
+the capacitances read with tie high were within 2.4e-5 of these. It also prints the swap ratio at
+code 32 from a transient next to the
 ratio that the capacitances give, so a gap between small-signal and charge-sharing capacitance shows.
 The ratio in the model is C1(code)/C2 - 1, the same V1/V2 - 1 that the transistor benches print.
 The capacitances give a ratio at code 32 higher than the transient by 0.015 points at typ, 0.013 at

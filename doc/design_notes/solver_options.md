@@ -96,6 +96,24 @@ before the reload. A 10 ns cap in both tran lines:
 | dac_reload_known known_ratio_error_pct at typ (max 0.005) | 0.00002 | 0.00004 | 0.4% |
 | CPU seconds at typ | 335 | 97 | |
 
+## Half the step after a collapse in adc_cal (taken)
+
+adc_cal runs once more at `tran 0.5n` when its transient stops on a collapsed time step (see the
+note on the time-step collapse). The pair below is the fast_1p32V_85C run of the clean-clone CI run
+of b47494b at 1 ns and the same deck and netlists at 0.5 ns, run by hand with ngspice in a scratch
+folder. At typ_1p20V_27C, where the 1 ns run stopped at 42.85 us, the 0.5 ns run went through with
+trim code 32, codes 12, 127, 243 and 128, 376 calibration cycles and 32.2 uA.
+
+| Figure (limit) | 1 ns | 0.5 ns | Share of the margin |
+|---|---|---|---|
+| trim code, four codes, cal_cycles | 31; 12, 127, 243, 128; 376 | the same | |
+| precharge_to_share_ns (min 0.2) | 0.4418 | 0.4418 | 0% |
+| copy_to_share_ns (min 45) | 50.3923 | 50.3926 | 0.006% |
+| share_to_precharge_ns (min 45) | 49.4955 | 49.4953 | 0.004% |
+| copy_pulses (max 0) | 0 | 0 | |
+| supply_current_ua (max 80) | 42.0194 | 42.0375 | 0.05% |
+| data rows | 186,621 | 258,762 (about 32 minutes of wall time) | |
+
 ## Tolerances of the trim search (not taken)
 
 The trim search has no XSPICE device and already runs at trtol 7. Short runs of the same session

@@ -31,3 +31,12 @@ step control cleanly has not been tried.
 
 The replays were run by hand with ngspice in a scratch folder, from the run folder of
 `signoff sim signoff/grisar.toml ratio_mismatch --corner slow_1p08V_m40C`.
+
+## adc_cal
+
+In the clean-clone CI run of b47494b, adc_cal at typ_1p20V_27C stopped with "Timestep too small ...
+cause unrecorded" at 42.85 us, on a falling clock edge in the trials of the first conversion, and a
+rerun of the same commit by `signoff sim` stopped at the same time. ngspice named no node. fast and
+slow ran through. adc_cal is now a command bench (bench/adc_cal.py) that runs the same deck and,
+when the transient stops on a collapsed step, runs it once more at half the step (tran 0.5n), never
+more, and prints time_step_reruns beside its figures, as the trim search does.
