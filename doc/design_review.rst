@@ -325,6 +325,9 @@ yet rows.
        below vss and the note on the moving input.
      - hold_moving at every corner: rows hold_step (0.5 LSB), hold_ramp (0.25 LSB) and
        sampler_gate_stress (1.6 V), and the same bench at the four crossings (``make crossings``).
+       In the clean-clone CI run of 6f68875 hold_step read at most 0.376 LSB, hold_ramp 0.174 LSB
+       and the gate 1.532 V, all at fast_1p32V_85C; at the crossings (6f68875, outside CI) at most
+       0.484 LSB, 0.193 LSB and 1.592 V.
    * - D2
      - serious
      - Hold followed 0.224% of every dac step at fast_1p32V_85C (hold_dac_coupling on the extracted
@@ -333,7 +336,9 @@ yet rows.
      - The comparator draws a vss track between the two tracks (0.069 fF left), and the sequencer
        resets C2 in sampling cycles 2 to 10, so dac is at vss whenever hold samples.
      - hold_dac_coupling at every corner (row hold_dac_coupling, 0.05%); adc_cal converts inputs
-       that each follow one more than 100 LSB away.
+       that each follow one more than 100 LSB away. In the clean-clone CI run of 6f68875
+       hold_dac_coupling read at most 0.035% (fast_1p32V_85C), and adc_cal coded all four inputs
+       within 0.25 LSB at every corner.
    * - D5
      - moderate
      - The model's droop depended on hold alone, measured with vin still, and it had no coupling
@@ -342,7 +347,10 @@ yet rows.
        the share of a dac step that reach a floating hold, each simulated on the extracted core at
        the bench's corner. The leakage onto dac by voltage is left to finding D3.
      - hold_moving runs the moving cases on the model beside the transistors (row
-       model_moving_agreement, 0.25 LSB); model_agreement on the four inputs.
+       model_moving_agreement, 0.25 LSB); model_agreement on the four inputs. In the clean-clone CI
+       run of 6f68875 model_moving_agreement read at most 0.230 LSB (fast_1p32V_85C) and model_agreement 0 LSB at every
+       corner; at the crossing cross_ff_85C_1p08V the model missed by 0.383 LSB (signoff/pending,
+       crossing_model_moving).
    * - D9
      - moderate
      - CI took 97 minutes and 641 CPU minutes on 8 cores, against an aim of 30 minutes.

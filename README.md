@@ -28,35 +28,40 @@ A conversion takes 100 cycles of the 10 MHz clock, and the input range is 0 to v
 Every block and the analog core are drawn, and every bench simulates their extracted netlists
 (capacitance only); the kit cells of grisar_core stay schematic, which is why signoff labels the
 full-circuit rows "on the schematic". The figures below are from the clean-clone `.ci/run` of commit
-670dfd2 (70.1 minutes wall, 464 CPU minutes on 8 cores, `time` around `.ci/run` with an empty HOME).
-Every configuration in signoff/ ended SIGNOFF PASS: comparator, grisar, grisar_analog, sampler,
-serial_dac and trim_array, with all four planted faults caught. The full-circuit calibrations
-(adc_cal) ended on trim codes 30 to 32. Every figure of grisar's rows is within 1.0% of its margin of the
-run of 19f7825 (the note on solver options has the comparison). The model, logic and flow rows are
-in the second table, and the datasheet (doc/datasheet.md) gives the figures by corner from the run of
-d08f441.
+6f68875 (109.6 minutes wall, 647 CPU minutes on 8 cores, `time` around `.ci/run` with an empty HOME).
+comparator, grisar_analog, sampler, serial_dac and trim_array ended SIGNOFF PASS, with the planted faults of
+comparator and serial_dac caught, and grisar ended SIGNOFF OPEN with only its pending row model_ratio_three_sigma failing (40 of 41 rows met, both planted faults caught, goal met). The full-circuit calibrations (adc_cal) ended on trim
+codes 32, 34 and 31 at typ, slow and fast; at typ_1p20V_27C the first transient stopped on a collapsed time step and the rerun
+at half the step went through (time_step_reruns = 1, see the note on the time-step collapse). The
+model, logic and flow rows are in the second table, and the datasheet (doc/datasheet.md) gives the
+figures by corner from the same run.
 
 | Row | Limit | Worst | Where | From | Status |
 |---|---|---|---|---|---|
-| convert_typ, four DC inputs after calibration | 1 LSB | 0.25 LSB (codes 12, 127, 243, 128, trim code 31) | typ_1p20V_27C | extracted core | met |
-| convert_corners, four inputs with the trim code loaded | 1.5 LSB | 0.75 LSB (0.25 at typ and slow, trim code 30) | fast_1p32V_85C | extracted core | met |
+| convert_typ, four DC inputs after calibration | 1 LSB | 0.25 LSB (codes 12, 127, 243, 128, trim code 32) | typ_1p20V_27C | extracted core | met |
+| convert_corners, four inputs with the trim code loaded | 1.5 LSB | 0.25 LSB at every corner (trim codes 32, 34, 31) | every corner | extracted core | met |
 | cal_cycles | 400 cycles | 376 cycles | every corner | extracted core | met |
-| power_analog, vdd and vref while converting | 80 uA | 32.1 uA | typ_1p20V_27C | extracted core | met |
-| ratio_trimmed, 8 mismatch samples a corner | 0.15% | 0.079% over all 24 samples | typ_1p20V_27C sample 1 | extracted core | met |
-| swap_test_error, one decision of each search at code 32 | 45 uV | 41.0 uV (25.9 to 41.0) | fast_1p32V_85C | extracted core | met |
+| power_analog, vdd and vref while converting | 80 uA | 32.2 uA | typ_1p20V_27C | extracted core | met |
+| ratio_trimmed, 8 mismatch samples a corner | 0.15% | 0.111% over all 24 samples | fast_1p32V_85C sample 2 | extracted core | met |
+| swap_test_error, one decision of each search at code 32 | 45 uV | 31.5 uV (16.9 to 31.5) | fast_1p32V_85C | extracted core | met |
 | comparator_noise, preamplifier and latch, estimated from .noise | 300 uV | 145.5 uV (107.8 at slow) | fast_1p32V_85C | extracted comparator | met |
 | comparator_decisions at +-0.3 mV | 0 | 0 | every corner | extracted comparator | met |
 | comparator_decision_time | 5 ns | 3.50 ns (1.50 at fast) | slow_1p08V_m40C | extracted comparator | met |
 | comparator_bias_settle (comparator configuration) | 1.6 us | 1.22 us (0.95 at fast) | slow_1p08V_m40C | extracted comparator | met |
 | dac_capacitance (review R5) | 1 fF | 0.67 fF (0.49 at slow) | fast_1p32V_85C | extracted comparator | met |
-| hold_droop (review R4) | 0.2 LSB | 0.129 LSB (0.053 at the best corner) | typ_1p20V_27C | extracted blocks | met |
-| reload_injection (review R2) | 0.2 LSB | 0.154 LSB | typ_1p20V_27C | extracted blocks | met |
+| hold_droop, still input (review R4) | 0.2 LSB | 0.121 LSB (0.044 at the best corner) | typ_1p20V_27C | extracted blocks | met |
+| hold_step, full-scale step 1 us after sampling (review D1) | 0.5 LSB | 0.376 LSB (0.286 typ, 0.252 slow) | fast_1p32V_85C | extracted core | met |
+| hold_ramp, ramps of 30 and 100 mV (review D1) | 0.25 LSB | 0.174 LSB (0.110 typ, 0.123 slow) | fast_1p32V_85C | extracted core | met |
+| sampler_gate_stress | 1.6 V | 1.532 V (1.464 typ, 1.389 slow) | fast_1p32V_85C | extracted core | met |
+| hold_dac_coupling (review D2) | 0.05% | 0.035% (0.023 at the best corner) | fast_1p32V_85C | extracted core | met |
+| reload_injection (review R2) | 0.2 LSB | 0.119 LSB | typ_1p20V_27C | extracted blocks | met |
 | dac_settling (review R9) | 0.125 LSB | 0.0060 LSB | slow_1p08V_m40C | extracted blocks | met |
 | margin_precharge_to_share | 0.2 ns | 0.44 ns (0.77 at the best corner) | fast_1p32V_85C | extracted core | met |
-| margin_copy_to_share | 45 ns | 50.40 ns | fast_1p32V_85C | extracted core | met |
+| margin_copy_to_share | 45 ns | 50.39 ns | fast_1p32V_85C | extracted core | met |
 | margin_share_to_precharge | 45 ns | 49.17 ns | slow_1p08V_m40C | extracted core | met |
 | copy_pulses | 0 | 0 | every corner | extracted core | met |
-| core_ratio_mid (grisar_analog configuration) | 0.8% | 0.25% (-0.01% at slow) | fast_1p32V_85C | extracted core | met |
+| core_ratio_mid (grisar_analog configuration) | 0.8% | 0.14% (0.02% at typ) | slow_1p08V_m40C | extracted core | met |
+| sampler_tracking, serial_dac_ratio_mid, trim_span_pct (their own configurations) | 0.125 LSB, 0.8%, at least 5.6% | 0.0056 LSB, 0.30%, 5.87% | fast, slow, fast | extracted blocks | met |
 | kit_rule_latchup, kit_rule_wide_spacing | 0 | 0 | every drawn layout | layout | met |
 
 The model, logic and flow rows, from the same run (the model figures at the three corners, worst
@@ -65,29 +70,31 @@ first):
 | Row | Limit | Figure | From | Status |
 |---|---|---|---|---|
 | model_missing_codes | 0 | 0 at every corner | model | met |
-| model_dnl, after trim | 0.8 LSB | 0.25 LSB at fast (0.19 typ, 0.16 slow) | model | met |
-| model_enob, near-full-scale sine (stretch) | 7.3 bits | 7.86 bits at fast (7.87 typ, 7.89 slow) | model | met |
-| model_ratio_three_sigma, 200 noise draws (reviews R6, S3) | 0.15% | 0.139% at fast (0.131 typ, 0.073 slow) | model | met |
-| model_conversion_offset, 8 mismatch samples (review R8, stretch) | none | 0.67 LSB | model | reported |
-| model_agreement, model against the transistors | 1 LSB | 1 LSB at fast (0 at typ and slow) | model and extracted core | met |
+| model_dnl, after trim | 0.8 LSB | 0.22 LSB at fast (0.19 typ, 0.09 slow) | model | met |
+| model_enob, near-full-scale sine (stretch) | 7.3 bits | 7.87 bits at fast (7.89 typ, 7.91 slow) | model | met |
+| model_ratio_three_sigma, 200 noise draws (reviews R6, S3) | 0.15% | 0.267% at fast (0.160 typ, 0.167 slow); worst single draw 0.134% | model | missed, in pending |
+| model_conversion_offset, 8 mismatch samples (review R8, stretch) | none | 0.76 LSB | model | reported |
+| model_agreement, model against the transistors | 1 LSB | 0 LSB at every corner | model and extracted core | met |
+| model_moving_agreement, moving-input cases (review D5) | 0.25 LSB | 0.230 LSB at fast (0.106 typ, 0.085 slow) | model and extracted core | met |
 | logic_failures | 0 | 0 (3 listed misses, see pending) | RTL and model | met |
 | logic_reset_unknowns | 0 | 0 | RTL | met |
 | flow_route_violations | 0 | 0 | routed sequencer | met |
-| flow_setup_slow, flow_hold_slow | 0 ns | 25.79 ns, 0.300 ns | routed sequencer, slow Liberty, 5% derate | met |
-| flow_setup_fast, flow_hold_fast | 0 ns | 26.96 ns, 0.108 ns | routed sequencer, fast Liberty, 5% derate | met |
-| power_logic (stretch) | 10 uA budget | 45.4 uA | routed netlist, typical Liberty | missed, in pending |
-| goal total_current_ua, power_analog + power_logic | 80 uA | 77.6 uA | extracted core and routed netlist | met |
+| flow_setup_slow, flow_hold_slow | 0 ns | 25.93 ns, 0.299 ns | routed sequencer, slow Liberty, 5% derate | met |
+| flow_setup_fast, flow_hold_fast | 0 ns | 27.01 ns, 0.103 ns | routed sequencer, fast Liberty, 5% derate | met |
+| power_logic (stretch) | 10 uA budget | 47.0 uA | routed netlist, typical Liberty | missed, in pending |
+| goal total_current_ua, power_analog + power_logic | 80 uA | 79.2 uA | extracted core and routed netlist | met |
 | dac_reload_known_reload, _ratio, _trim (review C4) | 0.01 LSB, 0.005%, 0 | 0.00007 LSB, 0.00004%, 0 | ideal stand-ins | met |
 
-Figures that no row gates yet: hold droop with vin moving during a conversion at fast_1p32V_85C
-(1.24 LSB for a step of the input, 0.27 and 0.62 LSB for ramps of 30 and 100 mV, in the CI runs
-of d08f441 and 670dfd2, mostly through the sampler's own switch), the reload error at fast_1p32V_85C (0.83 LSB on the schematic of commit f9ecc62, from
-`signoff sim signoff/grisar.toml dac_reload --corner fast_1p32V_85C`, which CI does not run at that
-corner, from leakage of the precharge switches onto dac), and the sampler's highest switch gate
-(1.50 V at fast_1p32V_85C in the CI runs of d08f441 and 670dfd2, against the kit's 1.6 V). The
-trimmed ratio at the codes either side of the found one, which CI printed up to 19f7825, comes from
-`make ratio_neighbours`; the reference run of 19f7825 in the note on solver options is the last run
-that recorded it (for example -0.051% and 0.110% either side of 0.027% at typ_1p20V_27C sample 2).
+Figures that no row gates yet: the reload error at fast_1p32V_85C (0.83 LSB on the schematic of
+commit f9ecc62, from `signoff sim signoff/grisar.toml dac_reload --corner fast_1p32V_85C`, which CI
+does not run at that corner, from leakage of the precharge switches onto dac), and the moving-input
+rows at the four crossings of the specification's ranges (hold_moving by `signoff sim
+bench/crossings.toml` on 6f68875, outside CI): hold_step at most 0.484 LSB, hold_ramp at most
+0.193 LSB and the sampler's gate at most 1.592 V (cross_ss_m40C_1p32V), all met, while the model's
+agreement reads 0.383 LSB at cross_ff_85C_1p08V (listed in signoff/pending). The trimmed ratio at the
+codes either side of the found one, which CI printed up to 19f7825, comes from `make
+ratio_neighbours`; the reference run of 19f7825 in the note on solver options is the last run that
+recorded it (for example -0.051% and 0.110% either side of 0.027% at typ_1p20V_27C sample 2).
 
 Rows that are not met yet, and every part that is not built yet, are listed in signoff/pending
 with their best figure and reason.
@@ -116,32 +123,31 @@ Two commands set up and run everything on a fresh machine:
 | `make ratio_neighbours` | runs ratio_mismatch's trim search for every mismatch sample and prints the trimmed ratio at the codes either side of the found one as well, outside CI |
 | `make adc_cal_trtol1` | runs adc_cal at typ_1p20V_27C with the trtol of 1 that ngspice imposes on XSPICE decks, for the side-by-side with the deck's xtrtol=7 (see the note on solver options) |
 
-Run times on the extracted design, from the folders of the clean-clone CI run of commit 670dfd2
+Run times on the extracted design, from the folders of the clean-clone CI run of commit 6f68875
 (minutes from a run's first file to its last, each run one ngspice thread; bench/run_times.py prints
-the table from a run folder). A bench's minutes in signoff/grisar.toml, its time-out, are at least
-twice its longest run there:
+the table from a run folder). The machine also ran two helpers' block benches and four crossing runs
+during it (load about 10 on 8 cores), so these minutes are longer than on a quiet machine. A bench's
+minutes in signoff/grisar.toml, its time-out, are at least twice its longest run on a quiet machine:
 
 | Bench | Runs | Minutes a run | CPU minutes | Time-out minutes |
 |---|---|---|---|---|
-| ratio_mismatch | 24 | 8.9 to 11.1 | 227.5 | 40 |
-| trimmed, with the model half | 3 | 23.7 to 30.2 | 77.8 | 80 |
-| adc_cal | 3 | 22.1 to 22.5 | 66.7 | 60 |
-| hold_droop | 3 | 13.8 to 16.4 | 44.5 | 45 |
-| model, parameters and model runs | 3 | 3.8 to 3.9 | 11.5 | 30 |
-| comparator_decision | 3 | 3.0 to 3.3 | 9.4 | 30 |
-| swap_test | 3 | 1.9 | 5.7 | 20 |
-| flow | 1 | 2.8 on two threads | 5.7 | 40 |
-| dac_reload | 2 | 1.6 | 3.2 | 30 |
-| dac_reload_known | 3 | 0.3 | 0.9 | 30 |
-| comparator_cap, comparator_noise, comparator_known, logic, kit_rules | 13 | under 0.3 each | 1.1 | 30 |
-| all benches of grisar | 59 | | 453.9 | |
+| ratio_mismatch | 24 | 13.0 to 30.1 | 386.4 | 40 |
+| adc_cal, typ with its rerun at half the step | 3 | 38.8 to 62.7 | 140.6 | 100 |
+| trimmed, with the model half | 3 | 43.6 to 49.9 | 138.2 | 80 |
+| hold_moving | 3 | 14.8 to 16.3 | 45.9 | 60 |
+| hold_droop | 3 | 7.0 to 10.0 | 24.1 | 45 |
+| model, parameters and model runs | 3 | 6.0 to 6.9 | 19.5 | 30 |
+| comparator_decision | 3 | 3.2 to 3.4 | 10.0 | 30 |
+| swap_test | 3 | 2.4 to 2.8 | 7.6 | 20 |
+| flow | 1 | 3.3 on two threads | 6.6 | 40 |
+| dac_reload | 2 | 2.4 to 2.5 | 4.9 | 30 |
+| hold_dac_coupling, dac_reload_known, comparator_cap, comparator_noise, comparator_known, logic, kit_rules | 17 | under 1 each | 4.8 | 30 |
+| all benches of grisar | 65 | | 788.6 | |
 
-The planted faults of grisar took 4.5 minutes after its benches, and the five configurations of the
-drawn blocks 9.0 minutes of wall time beside grisar on two cores. The CI run took 70.1 minutes of
-wall time and 464 CPU minutes on 8 cores, against 97.2 and 641 for commit d08f441. The aim of 45
-minutes and 330 CPU minutes is not met, and signoff/pending (ci_run_time) says why. hold_droop
-started last of the long benches and set the end of the run, so the order of the benches in
-signoff/grisar.toml leaves a few minutes of wall time unused; no run has tried another order yet.
+The CI run took 109.6 minutes of wall time and 647 CPU minutes on 8 cores (`time` around `.ci/run`),
+against 70.1 and 464 for commit 670dfd2. The new hold_moving and hold_dac_coupling benches, the rerun
+of adc_cal at typ_1p20V_27C and the load of the other work account for the rise; the aim of 45
+minutes and 330 CPU minutes is not met, and signoff/pending (ci_run_time) says why.
 
 ## Blocks
 

@@ -35,12 +35,16 @@ comparator offset cancels in the trim. A conversion takes 100 cycles of the 10 M
 | calibration (12 decisions of 9 votes) | 360 cycles, cal_done 376 cycles after the first edge |
 | with trim_load high | cal_done after the 16 wait cycles |
 | sample (hold tracks vin) | cycles 0 to 9 of each conversion |
+| C2 reset, so dac sits at vss while hold samples | cycles 1 to 9 of each conversion |
 | 8 trials, MSB first | cycles 10 to 89 |
 | data and valid | cycle 90; data holds until the next result |
 
 Conversions follow each other every 100 cycles once cal_done is high. The input must settle within
 the sample window, through the source impedance, onto the 1 pF hold capacitor (the benches drive vin
-through 1 kOhm).
+through 1 kOhm). After the window vin may move: a full-scale step 1 us after sampling moves the held
+input by at most 0.38 LSB, and a ramp of up to 100 mV across the conversion by at most 0.17 LSB (see
+the table below). Because dac is reset while hold samples, a code does not depend on the input
+before it.
 
 The calibrated code is the mean of the two search results plus half a step, rounded, so when both
 searches end on the same code the result is the code above it. The code can be read from trim once
@@ -52,27 +56,32 @@ cal_done is high, kept outside, and loaded at a later power-up with trim_load hi
 Every figure below names its source. "Extracted" means the four analog blocks and their wiring as
 drawn and extracted (capacitance only), with the kit cells of the driver level as transistors from the
 kit's netlists. "Model" means the real-number model with its parameters simulated on that extraction at
-the same corner. Every figure is from the clean-clone CI run of d08f441, in which every configuration
-ended SIGNOFF PASS.
+the same corner. Every figure is from the clean-clone CI run of 6f68875, in which every configuration
+ended SIGNOFF PASS except grisar, which ended SIGNOFF OPEN on its pending rows.
 
 | Parameter | typ_1p20V_27C | slow_1p08V_m40C | fast_1p32V_85C | Limit | Source |
 |---|---|---|---|---|---|
-| largest code error at 12.25, 127.75, 243.75, 128.25 LSB, after calibration | 0.25 LSB | | | 1 LSB | extracted |
-| the same with the trim code loaded | 0.25 LSB | 0.25 LSB | 0.75 LSB | 1.5 LSB | extracted |
+| largest code error at 12.25, 127.75, 243.75, 128.25 LSB, after calibration | 0.25 LSB | 0.25 LSB | 0.25 LSB | 1 LSB at typ | extracted |
+| the same with the trim code loaded | 0.25 LSB | 0.25 LSB | 0.25 LSB | 1.5 LSB | extracted |
 | calibration cycles from reset release | 376 | 376 | 376 | 400 | extracted |
-| analog supply and reference current while converting | 32.2 uA | | | 80 uA with the logic | extracted |
-| logic current at 10 MHz | 45.4 uA | | | | routed netlist, typical Liberty |
-| model against transistors at the four inputs, trim code loaded | 0 LSB | 0 LSB | 1 LSB | 1 LSB | model and extracted |
-| trimmed ratio error, 8 mismatch samples, worst | 0.079% | 0.047% | 0.038% | 0.15% | extracted |
+| analog supply and reference current while converting | 32.2 uA | 23.9 uA | 42.0 uA | 80 uA with the logic, at typ | extracted |
+| logic current at 10 MHz | 47.0 uA | | | | routed netlist, typical Liberty |
+| model against transistors at the four inputs, trim code loaded | 0 LSB | 0 LSB | 0 LSB | 1 LSB | model and extracted |
+| trimmed ratio error, 8 mismatch samples, worst | 0.070% | 0.059% | 0.111% | 0.15% | extracted |
 | missing codes after trim | 0 | 0 | 0 | 0 | model |
-| DNL after trim | 0.19 LSB | 0.16 LSB | 0.25 LSB | 0.8 LSB | model |
-| INL after trim (end points) | 0.16 LSB | 0.12 LSB | 0.19 LSB | | model |
-| ENOB, 9.9 kHz sine at 96% of full scale | 7.87 | 7.89 | 7.86 | 7.3 (stretch) | model |
-| calibrated ratio over 200 noise draws, sigma | 0.029% | 0.022% | 0.040% | | model |
-| calibrated ratio, mean plus three sigma | 0.131% | 0.073% | 0.139% | 0.15% | model |
+| DNL after trim | 0.19 LSB | 0.09 LSB | 0.22 LSB | 0.8 LSB | model |
+| INL after trim (end points) | 0.16 LSB | 0.09 LSB | 0.22 LSB | | model |
+| ENOB, 9.9 kHz sine at 96% of full scale | 7.89 | 7.91 | 7.87 | 7.3 (stretch) | model |
+| calibrated ratio over 200 noise draws, sigma | 0.043% | 0.043% | 0.076% | | model |
+| calibrated ratio, mean plus three sigma (two adjacent codes, see limitations) | 0.160% (pending) | 0.167% (pending) | 0.267% (pending) | 0.15% | model |
+| calibrated ratio, worst of the 200 draws | 0.086% | 0.068% | 0.134% | | model |
 | comparator input noise, estimated from .noise | 128 uV | 108 uV | 145 uV | 300 uV | extracted |
 | comparator decision time, latest | 2.02 ns | 3.50 ns | 1.50 ns | 5 ns | extracted |
-| hold droop over one conversion, still input | 0.129 LSB | 0.099 LSB | 0.053 LSB | 0.2 LSB | extracted |
+| hold droop over one conversion, still input | 0.121 LSB | 0.099 LSB | 0.044 LSB | 0.2 LSB | extracted |
+| hold error after a full-scale step of vin 1 us after sampling | 0.29 LSB | 0.25 LSB | 0.38 LSB | 0.5 LSB | extracted |
+| hold error for ramps of 30 and 100 mV across the conversion | 0.11 LSB | 0.12 LSB | 0.17 LSB | 0.25 LSB | extracted |
+| share of a dac move that reaches a floating hold | 0.026% | 0.023% | 0.035% | 0.05% | extracted |
+| highest gate voltage of a sampler device against its other terminals | 1.46 V | 1.39 V | 1.53 V | 1.6 V (kit) | extracted |
 | comparator bias settling from power-up | 1.06 us | 1.22 us | 0.95 us | 1.6 us | extracted |
 
 The inputs 12.25, 127.75, 243.75 and 128.25 LSB sit 0.25 LSB from code centres, so 0.25 LSB is the
@@ -81,14 +90,14 @@ smallest error a correct conversion can show there.
 ## Comparator offset
 
 The conversion does not correct the comparator offset. Over eight fixed-seed mismatch samples of the
-extracted comparator, from a DC sweep with the latch linearised (clean-clone CI run of d08f441):
+extracted comparator, from a DC sweep with the latch linearised (clean-clone CI run of 6f68875):
 
 | | typ_1p20V_27C | slow_1p08V_m40C | fast_1p32V_85C |
 |---|---|---|---|
 | offset sigma | 0.66 mV | 0.70 mV | 0.62 mV |
 | largest offset | 1.44 mV | 1.45 mV | 1.43 mV |
-| largest conversion offset in the model | 0.65 LSB | 0.67 LSB | 0.67 LSB |
-| samples that miss 1 LSB at one of the four inputs | 0 of 8 | 0 of 8 | 1 of 8 (1.25 LSB) |
+| largest conversion offset in the model | 0.72 LSB | 0.69 LSB | 0.76 LSB |
+| samples that miss 1 LSB at one of the four inputs | 1 of 8 (1.25 LSB) | 0 of 8 | 1 of 8 (1.25 LSB) |
 
 The DC sweep does not see the dynamic offset of the latch's cross-coupled pair.
 
@@ -108,12 +117,10 @@ from the built GDS.
 
 ## Limitations
 
-- With vin moving during a conversion, hold droops more than with a still input: 1.24 LSB after a
-  step and 0.27 and 0.62 LSB for ramps of 30 and 100 mV at fast_1p32V_85C (hold_droop in the CI run
-  of d08f441). The input should be still while the ADC converts.
-- At fast process and 85 C, leakage onto dac through the open precharge switches leaves a reload
+- At fast process and 85 C, leakage onto dac through the off precharge switches leaves a reload
   error of 0.72 to 0.83 LSB (corner crossings, outside CI).
-- At fast_1p32V_85C the transistors code 12.25 and 128.25 LSB one code lower than the model, which
-  does not yet explain the shift (model agreement 1 LSB, its limit).
-- The logic current is 45.4 uA, above the plan's 10 uA, almost all of it in the clock pins of 70
-  flip-flops. The total with the analog current stays within 80 uA.
+- The logic current is 47.0 uA, above the plan's 10 uA, almost all of it in the clock pins of 70
+  flip-flops. The total with the analog current, 79.2 uA, stays within 80 uA by a small margin.
+- The calibrated ratio over 200 noisy calibrations of the model splits between two adjacent trim
+  codes at every corner, so its mean plus three sigma exceeds 0.15% although no single draw does
+  (see the table).

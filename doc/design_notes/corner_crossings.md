@@ -29,6 +29,25 @@ configuration judges them at one corner only.
 | comparator_decisions (decision_failures) | 0 | 0 | 0 | 0 | 0 |
 | comparator_decision_time (decision_late_ns) | 5 ns | 1.05 | 1.20 | 1.79 | 0.88 |
 
+## Moving input
+
+hold_moving was run at the four crossings on commit 6f68875 (`signoff sim bench/crossings.toml
+hold_moving --corner ...`, the sampler with its pump on neg, on the extracted core). The sampler
+gate row of the table above is from the earlier sampler, whose switch gate in hold sat on vss.
+
+| Row (bench figure) | Limit | ss -40 C 1.32 V | ff 85 C 1.08 V | ss, bcs passives | ff, wcs passives |
+|---|---|---|---|---|---|
+| hold_step (hold_step_lsb) | 0.5 LSB | 0.247 | 0.484 | 0.278 | 0.337 |
+| hold_ramp (hold_ramp_lsb) | 0.25 LSB | 0.102 | 0.193 | 0.113 | 0.131 |
+| sampler_gate_stress (sampler_gate_stress_v) | 1.6 V | 1.592 | 1.330 | 1.368 | 1.565 |
+| largest drain-source voltage (sampler_drain_source_v) | no row | 1.487 | 1.203 | 1.265 | 1.474 |
+| model_moving_agreement (model_moving_agreement_lsb) | 0.25 LSB | 0.078 | 0.383 | 0.070 | 0.225 |
+
+The gate stress at cross_ss_m40C_1p32V, 1.592 V, is within 0.01 V of the kit's 1.6 V, against 1.532 V
+at fast_1p32V_85C; the cause of the higher figure at the cold crossing has not been looked into. hold_step at
+cross_ff_85C_1p08V, 0.484 LSB, is the closest of the step figures to its row. The model misses its
+0.25 LSB at cross_ff_85C_1p08V (0.383 LSB), which is listed in signoff/pending (crossing_model_moving).
+
 Every block keeps working at every crossing. Two rows are missed at the hot crossings:
 
 - reload_injection and dac_settling at both ff, 85 C crossings. dac creeps by about 2.4 mV while it

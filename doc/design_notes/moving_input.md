@@ -68,3 +68,18 @@ the largest difference from the transistors (model_moving_agreement). The model'
 deck in which the latch rests and dac is reset, and there hold drifts up by about 0.016 LSB a
 microsecond at fast_1p32V_85C, more than in the conversions. So the model reads the step up about
 0.2 LSB above the transistors at that corner, inside the row's 0.25 LSB.
+
+## Figures of the CI run
+
+In the clean-clone CI run of 6f68875 the rows read, at typ_1p20V_27C, slow_1p08V_m40C and
+fast_1p32V_85C:
+
+| Row | Limit | typ | slow | fast |
+|---|---|---|---|---|
+| hold_step | 0.5 LSB | 0.286 | 0.252 | 0.376 |
+| hold_ramp | 0.25 LSB | 0.110 | 0.123 | 0.174 |
+| sampler_gate_stress | 1.6 V | 1.464 | 1.389 | 1.532 |
+| model_moving_agreement | 0.25 LSB | 0.106 | 0.085 | 0.230 |
+| hold_dac_coupling | 0.05% | 0.026 | 0.023 | 0.035 |
+
+The four crossings of the specification's ranges are in the note on the corner crossings.
