@@ -33,7 +33,7 @@ def main():
     reruns = 0
     text = run(folder, header, netlist, STEPS[0])
     found = trim_search.errors(text)
-    if found and any("imestep too small" in line for line in found):
+    if any("imestep too small" in line for line in found):
         (folder / "adc_cal_run.log").rename(folder / "adc_cal_first.log")
         (folder / "rerun.txt").write_text(f"rerun with a time step of {STEPS[1]} after: {found[0]}\n")
         reruns = 1

@@ -12,61 +12,59 @@ LOADED_START = "1.8u"
 LOADED_STOP = "42.0u"
 
 
-def calibrating_deck(header, netlist, step="1n"):
-    """Text of the adc_cal deck as it stands, with step as tran's step and largest step."""
+def adc_cal_deck(header, netlist, edit, expected):
+    """Text of the adc_cal deck with header and netlist included, its own includes and the sequencer's
+    path made absolute, and every other line passed through edit, which gives the line and the name of
+    what it replaced, or None. expected holds how often each name must be replaced."""
     with open(os.path.join(ROOT, "bench", "adc_cal.sp")) as handle:
         lines = handle.read().splitlines()
 
-    replaced = {"tran": 0, "cosim": 0}
+    replaced = {name: 0 for name in expected}
     out = [lines[0], f".include {header}", f".include {netlist}"]
     for line in lines[1:]:
+        name = None
         if line.startswith(".include spice/"):
             line = f".include {os.path.join(ROOT, line.split()[1])}"
-        elif line.startswith("tran 1n "):
-            line = f"tran {step} " + line[len("tran 1n "):]
-            replaced["tran"] += 1
         elif "$ROOT/" in line:
-            line = line.replace("$ROOT/", ROOT + "/")
-            replaced["cosim"] += 1
+            line, name = line.replace("$ROOT/", ROOT + "/"), "cosim"
+        else:
+            line, name = edit(line)
+        if name is not None:
+            replaced[name] = replaced.get(name, 0) + 1
         out.append(line)
-    if replaced != {"tran": 1, "cosim": 1}:
+    if replaced != expected:
         raise ValueError(f"adc_cal deck does not have the expected lines: {replaced}")
     return "\n".join(out) + "\n"
+
+
+def calibrating_deck(header, netlist, step="1n"):
+    """Text of the adc_cal deck as it stands, with step as tran's step and largest step."""
+    def edit(line):
+        if line.startswith("tran 1n "):
+            return f"tran {step} " + line[len("tran 1n "):], "tran"
+        return line, None
+
+    return adc_cal_deck(header, netlist, edit, {"tran": 1, "cosim": 1})
 
 
 def loaded_deck(code, header, netlist):
     """Text of the adc_cal deck with trim_load high and code on trim_in."""
-    with open(os.path.join(ROOT, "bench", "adc_cal.sp")) as handle:
-        lines = handle.read().splitlines()
     if not 0 <= code <= 63:
         raise ValueError(f"trim code {code} out of range")
 
-    replaced = {"start": 0, "load": 0, "trim": 0, "tran": 0, "cosim": 0}
-    out = [lines[0], f".include {header}", f".include {netlist}"]
-    for line in lines[1:]:
-        if line.startswith(".include spice/"):
-            line = f".include {os.path.join(ROOT, line.split()[1])}"
-        elif line.startswith(".param start="):
-            line = f".param start={LOADED_START}"
-            replaced["start"] += 1
-        elif line.startswith("rload trim_load 0"):
-            line = "rload trim_load vdd 1k"
-            replaced["load"] += 1
-        elif line.startswith("rtrim"):
+    def edit(line):
+        if line.startswith(".param start="):
+            return f".param start={LOADED_START}", "start"
+        if line.startswith("rload trim_load 0"):
+            return "rload trim_load vdd 1k", "load"
+        if line.startswith("rtrim"):
             bit = int(line.split()[0][len("rtrim"):])
-            line = f"rtrim{bit} trim_in{bit} {'vdd' if (code >> bit) & 1 else '0'} 1k"
-            replaced["trim"] += 1
-        elif line.startswith("tran "):
-            line = f"tran 1n {LOADED_STOP} uic"
-            replaced["tran"] += 1
-        elif "$ROOT/" in line:
-            line = line.replace("$ROOT/", ROOT + "/")
-            replaced["cosim"] += 1
-        out.append(line)
-    expected = {"start": 1, "load": 1, "trim": 6, "tran": 1, "cosim": 1}
-    if replaced != expected:
-        raise ValueError(f"adc_cal deck does not have the expected lines: {replaced}")
-    return "\n".join(out) + "\n"
+            return f"rtrim{bit} trim_in{bit} {'vdd' if (code >> bit) & 1 else '0'} 1k", "trim"
+        if line.startswith("tran "):
+            return f"tran 1n {LOADED_STOP} uic", "tran"
+        return line, None
+
+    return adc_cal_deck(header, netlist, edit, {"start": 1, "load": 1, "trim": 6, "tran": 1, "cosim": 1})
 
 
 def convert_loaded(code, header, netlist, folder, supply):
