@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RTL := rtl/grisar_sequencer.sv rtl/grisar_cosim.sv
 
-.PHONY: all rtl layout plots test unit signoff typical crossings adc_cal_trtol1 ratio_neighbours clean
+.PHONY: all rtl layout schematic plots test unit signoff typical crossings adc_cal_trtol1 ratio_neighbours clean
 
 all: rtl
 
@@ -25,6 +25,24 @@ build/gds/%.gds: layout/%.tcl
 	$(MAGIC) $< </dev/null >build/gds/$*.log 2>&1 || (tail -20 build/gds/$*.log; exit 1)
 	test -s $@
 
+# The schematics as grisar_schematic.toml simulates them: each block's spice file with the estimated
+# wire loads of spice/wire_loads/ put in before its .ends. A drawn block's spice file carries no wire
+# loads itself, because LVS compares it with the layout and refuses an ideal capacitor.
+LOADED_CELLS := trim_array comparator grisar_analog
+PLAIN_CELLS := sampler serial_dac
+SCHEMATICS := $(patsubst %,build/schematic/%.spice,$(LOADED_CELLS) $(PLAIN_CELLS))
+
+schematic: $(SCHEMATICS)
+
+$(LOADED_CELLS:%=build/schematic/%.spice): build/schematic/%.spice: spice/%.spice spice/wire_loads/%.spice
+	mkdir -p build/schematic
+	test $$(grep -c '^\.ends' $<) -eq 1
+	awk -v loads=spice/wire_loads/$*.spice '/^\.ends/ { while ((getline line < loads) > 0) print line } { print }' $< > $@
+
+$(PLAIN_CELLS:%=build/schematic/%.spice): build/schematic/%.spice: spice/%.spice
+	mkdir -p build/schematic
+	cp $< $@
+
 # The committed plots: the layout from the built GDS, the model curves from a model bench run folder
 # (for example RUN=build/signoff/grisar/spec/model/typ_1p20V_27C LABEL="CI run of 649f317").
 plots: layout
@@ -36,12 +54,12 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in signoff/, whole; the limits file is included by grisar.toml.
-# grisar.toml holds nearly all of the simulation, so it starts first on every core and the small
-# configurations of the drawn blocks run beside it on two more; its output follows theirs.
+# grisar.toml holds most of the simulation, so it starts first on every core, and the configurations
+# of the drawn blocks and the schematic calibration run beside it on two more; its output follows theirs.
 # All of them run even when one fails, and the target fails at the end naming each
 # configuration whose run did not end in SIGNOFF PASS.
 SMALL_CONFIGS := $(filter-out signoff/grisar.toml %.limits.toml,$(CONFIGS))
-signoff: rtl layout
+signoff: rtl layout schematic
 	@mkdir -p build/logs; failed=""; \
 	signoff run signoff/grisar.toml > build/logs/grisar.log 2>&1 & main=$$!; \
 	for config in $(SMALL_CONFIGS); do \

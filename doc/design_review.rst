@@ -301,7 +301,7 @@ Review of the drawn and extracted core
 The landing with every configuration at SIGNOFF PASS (commit 19f7825) was reviewed by reading it, by
 a clean-clone CI run and by scratch runs at single corners. The rows below are the findings that
 have been worked on so far; the others are open and listed in signoff/pending where they are not
-yet rows.
+yet rows. D11 came later, from a run of the calibration on the schematics.
 
 .. list-table::
    :header-rows: 1
@@ -370,6 +370,12 @@ yet rows.
      - Every bench's minutes is at least twice its run time on a quiet machine: adc_cal 60, trimmed
        80, ratio_mismatch 40, hold_droop 45, model 30, swap_test 20, the flow 40, the others 30.
      - The README's run times beside each bench's minutes.
+   * - D11
+     - serious
+     - On the schematic, samples 1 and 2, calibration left up to 0.267%: the lengthened trim plates
+       make up for wiring that the schematic lacked.
+     - Schematic runs add the drawn core's extracted wire loads (spice/wire_loads/).
+     - grisar_schematic (row ratio_trimmed_schematic).
 
 Review of the hold gate below vss and the dac reset while sampling
 ------------------------------------------------------------------

@@ -2,8 +2,10 @@
 
 * A group that is not counted leaves its bottom-plate junctions and wiring on c1, and a counted one adds
 * the plates' fringe to the c1 plate above them. One plate of each group is lengthened by the difference,
-* as extracted from the drawn array, so that the steps stay binary. The units are 1.15 x 1.14 um because
-* a 1.14 um square MIM is below the kit's minimum MIM area of 1.3 um2 (MIM.f).
+* as extracted from the drawn array. The steps are binary only with that wiring, which this file leaves
+* out because LVS refuses an ideal capacitor, so schematic runs add spice/wire_loads/trim_array.spice.
+* The units are 1.15 x 1.14 um because a 1.14 um square MIM is below the kit's minimum MIM area of
+* 1.3 um2 (MIM.f).
 
 * GROUP 0, 1 UNIT
 xmi0 trim0_n trim0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  ; minimum size, trim0_n drives one gate
