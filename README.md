@@ -25,10 +25,11 @@ A conversion takes 100 cycles of the 10 MHz clock, and the input range is 0 to v
 
 ## Results
 
-Every block and the analog core are drawn, and every bench simulates their extracted netlists
-(capacitance only); the kit cells of grisar_core stay schematic, which is why signoff labels the
-full-circuit rows "on the schematic". The figures below are from the clean-clone `.ci/run` of commit
-6f68875 (109.6 minutes wall, 647 CPU minutes on 8 cores, `time` around `.ci/run` with an empty HOME).
+Every block and the analog core are drawn, and every bench but grisar_schematic's simulates their
+extracted netlists (capacitance only); the kit cells of grisar_core stay schematic, which is why signoff
+labels the full-circuit rows "on the schematic". The row ratio_trimmed_schematic is from `signoff run
+signoff/grisar_schematic.toml` on commit 6f91791, which ended SIGNOFF PASS, and the other figures
+below are from the clean-clone `.ci/run` of commit 6f68875 (109.6 minutes wall, 647 CPU minutes on 8 cores, `time` around `.ci/run` with an empty HOME).
 comparator, grisar_analog, sampler, serial_dac and trim_array ended SIGNOFF PASS, with the planted faults of
 comparator and serial_dac caught, and grisar ended SIGNOFF OPEN with only its pending row model_ratio_three_sigma failing (40 of 41 rows met, both planted faults caught, goal met). The full-circuit calibrations (adc_cal) ended on trim
 codes 32, 34 and 31 at typ, slow and fast; at typ_1p20V_27C the first transient stopped on a collapsed time step and the rerun
@@ -62,6 +63,7 @@ figures by corner from the same run.
 | copy_pulses | 0 | 0 | every corner | extracted core | met |
 | core_ratio_mid (grisar_analog configuration) | 0.8% | 0.14% (0.02% at typ) | slow_1p08V_m40C | extracted core | met |
 | sampler_tracking, serial_dac_ratio_mid, trim_span_pct (their own configurations) | 0.125 LSB, 0.8%, at least 5.6% | 0.0056 LSB, 0.30%, 5.87% | fast, slow, fast | extracted blocks | met |
+| ratio_trimmed_schematic, 2 mismatch samples a corner (grisar_schematic configuration, see below) | 0.15% | 0.068% (0.018% to 0.068%, 0.047% to 0.101% before trim) | slow_1p08V_m40C sample 2 | schematics with estimated wire loads | met |
 | kit_rule_latchup, kit_rule_wide_spacing | 0 | 0 | every drawn layout | layout | met |
 
 The model, logic and flow rows, from the same run (the model figures at the three corners, worst
@@ -115,8 +117,9 @@ Two commands set up and run everything on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `.ci/run` | installs the Python packages (numpy, matplotlib, pytest) and any missing system package, builds the sequencer and runs the test command `make test`, which runs the Python tests and then `signoff run` on each configuration in signoff/ (grisar on every core, the five small ones beside it on two more), all of them even when one fails, and fails at the end naming each configuration that did not end in SIGNOFF PASS |
+| `.ci/run` | installs the Python packages (numpy, matplotlib, pytest) and any missing system package, builds the sequencer and runs the test command `make test`, which runs the Python tests and then `signoff run` on each configuration in signoff/ (grisar on every core, the six others beside it on two more), all of them even when one fails, and fails at the end naming each configuration that did not end in SIGNOFF PASS |
 | `make layout` | runs the Magic script of each block and of the core, writing build/gds/ |
+| `make schematic` | writes the schematics that grisar_schematic simulates to build/schematic/: each block's spice file with its estimated wire loads from spice/wire_loads/ |
 | `make typical` | builds the sequencer and runs the whole ADC at typ_1p20V_27C: reset, calibration and four conversions, printing the trim code and the four codes |
 | `make plots RUN=folder LABEL=text` | draws the layout plot from the built GDS and the datasheet's model curves from a model bench run folder |
 | `make crossings` | runs the shortest bench of each block at the four crossings of the specification's ranges in bench/crossings.toml, outside CI (see the note on the corner crossings) |
@@ -168,6 +171,13 @@ the block alone), and signoff/grisar.toml simulates every bench on the extracted
 schematic is grisar_core's driver level: the 16 kit standard cells, simulated as transistors from the
 kit's own netlists, and their estimated wire loads. The supplies of the four blocks are joined at that
 level, not drawn. The design note on the drawn core has the floorplan.
+
+signoff/grisar_schematic.toml runs the ratio calibration of ratio_mismatch on the schematics instead,
+at two fixed mismatch samples a corner, for the specification's row on the schematic. A drawn block's
+spice file lists its devices only, because LVS refuses an ideal capacitor, and the trim array's
+lengthened plates make up for wiring that only the layout has. So the schematics that this
+configuration simulates carry the wire loads extracted from the drawn core for the trim array's bottom
+nodes, c1, dac and hold, kept in spice/wire_loads/ (the note "Trimmed ratio missed on the schematic").
 
 The sequencer runs inside ngspice through d_cosim (rtl/grisar_cosim.sv, Icarus), and its outputs drive
 the kit buffers of grisar_core through bridges. Design notes, one for each design failure met so far,

@@ -68,6 +68,7 @@ ended SIGNOFF PASS except grisar, which ended SIGNOFF OPEN on its pending rows.
 | logic current at 10 MHz | 47.0 uA | | | | routed netlist, typical Liberty |
 | model against transistors at the four inputs, trim code loaded | 0 LSB | 0 LSB | 0 LSB | 1 LSB | model and extracted |
 | trimmed ratio error, 8 mismatch samples, worst | 0.070% | 0.059% | 0.111% | 0.15% | extracted |
+| the same on the schematics with estimated wire loads, 2 mismatch samples (`signoff run` of grisar_schematic on 6f91791) | 0.034% | 0.068% | 0.028% | 0.15% | schematic |
 | missing codes after trim | 0 | 0 | 0 | 0 | model |
 | DNL after trim | 0.19 LSB | 0.09 LSB | 0.22 LSB | 0.8 LSB | model |
 | INL after trim (end points) | 0.16 LSB | 0.09 LSB | 0.22 LSB | | model |

@@ -47,7 +47,7 @@ and the inside of the comparator) get no wire loads.
 
 ## Results
 
-From the files of the fix, by `signoff sim signoff/grisar_schematic.toml`:
+From `signoff run signoff/grisar_schematic.toml` on commit 6f91791, which ended SIGNOFF PASS:
 
 | Corner | Before trim | Trim codes | After trim | Largest weight error | Step 31 to 32 |
 |---|---|---|---|---|---|
