@@ -152,6 +152,12 @@ against 70.1 and 464 for commit 670dfd2. The new hold_moving and hold_dac_coupli
 of adc_cal at typ_1p20V_27C and the load of the other work account for the rise; the aim of 45
 minutes and 330 CPU minutes is not met, and signoff/pending (ci_run_time) says why.
 
+With grisar_schematic beside grisar, the clean-clone CI run of 58db292 took 115.4 minutes of wall time
+and 838 CPU minutes with nothing else running on the machine, 5 minutes inside CI's limit of 120.
+grisar_schematic's six calibrations took 43 minutes on the two cores beside grisar. hold_moving and
+hold_droop were the last long benches to start (90 minutes in), so their rows now come first among the
+project's rows of grisar.toml, and signoff starts them before the short benches.
+
 ## Blocks
 
 | Block | Schematic | Layout | Ports |
