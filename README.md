@@ -156,7 +156,9 @@ With grisar_schematic beside grisar, the clean-clone CI run of 58db292 took 115.
 and 838 CPU minutes with nothing else running on the machine, 5 minutes inside CI's limit of 120.
 grisar_schematic's six calibrations took 43 minutes on the two cores beside grisar. hold_moving and
 hold_droop were the last long benches to start (90 minutes in), so their rows now come first among the
-project's rows of grisar.toml, and signoff starts them before the short benches.
+project's rows of grisar.toml, and signoff starts them before the short benches. The clean-clone CI
+run of 6594c45, with that order, took 98.7 minutes of wall time and 721 CPU minutes, every
+configuration ending as in the run of 58db292.
 
 ## Blocks
 
