@@ -81,8 +81,9 @@ First review
      - The comparator offset stays in every conversion.
      - None in the first design. The datasheet reports the offset over the mismatch samples.
      - The model bench converts with the comparator offset of each of eight mismatch samples
-       (stretch row model_conversion_offset). Clean-clone CI run of d08f441: offset sigma 0.66 mV at
-       typ, 0.70 at slow and 0.62 at fast, conversion offset up to 0.67 LSB, and one sample of eight
+       (stretch row model_conversion_offset). Clean-clone CI run of d08f441: standard deviation of
+       the eight samples' offsets 0.66 mV at typ, 0.70 at slow and 0.62 at fast (a figure from eight
+       samples, uncertain by about a quarter), conversion offset up to 0.67 LSB, and one sample of eight
        at fast_1p32V_85C misses 1 LSB at one of the four inputs (1.25 LSB).
    * - R9
      - moderate

@@ -72,7 +72,7 @@ first):
 | Row | Limit | Figure | From | Status |
 |---|---|---|---|---|
 | model_missing_codes | 0 | 0 at every corner | model | met |
-| model_dnl, after trim | 0.8 LSB | 0.22 LSB at fast (0.19 typ, 0.09 slow) | model | met |
+| model_dnl, after trim | 0.8 LSB | 0.22 LSB at fast (0.19 typ, 0.09 slow). The model leaves out the leakage onto dac, so the circuit's DNL and INL at fast_1p32V_85C are larger. No bench measures them. | model | met |
 | model_enob, near-full-scale sine (stretch) | 7.3 bits | 7.87 bits at fast (7.89 typ, 7.91 slow) | model | met |
 | model_ratio_three_sigma, 200 noise draws (reviews R6, S3) | 0.15% | 0.267% at fast (0.160 typ, 0.167 slow); worst single draw 0.134% | model | missed, in pending |
 | model_conversion_offset, 8 mismatch samples (review R8, stretch) | none | 0.76 LSB | model | reported |

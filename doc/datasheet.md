@@ -70,8 +70,8 @@ ended SIGNOFF PASS except grisar, which ended SIGNOFF OPEN on its pending rows.
 | trimmed ratio error, 8 mismatch samples, worst | 0.070% | 0.059% | 0.111% | 0.15% | extracted |
 | the same on the schematics with estimated wire loads, 2 mismatch samples (`signoff run` of grisar_schematic on 6f91791) | 0.034% | 0.068% | 0.028% | 0.15% | schematic |
 | missing codes after trim | 0 | 0 | 0 | 0 | model |
-| DNL after trim | 0.19 LSB | 0.09 LSB | 0.22 LSB | 0.8 LSB | model |
-| INL after trim (end points) | 0.16 LSB | 0.09 LSB | 0.22 LSB | | model |
+| DNL after trim (at fast_1p32V_85C see limitations) | 0.19 LSB | 0.09 LSB | 0.22 LSB | 0.8 LSB | model |
+| INL after trim (end points, at fast_1p32V_85C see limitations) | 0.16 LSB | 0.09 LSB | 0.22 LSB | | model |
 | ENOB, 9.9 kHz sine at 96% of full scale | 7.89 | 7.91 | 7.87 | 7.3 (stretch) | model |
 | calibrated ratio over 200 noise draws, sigma | 0.043% | 0.043% | 0.076% | | model |
 | calibrated ratio, mean plus three sigma (two adjacent codes, see limitations) | 0.160% (pending) | 0.167% (pending) | 0.267% (pending) | 0.15% | model |
@@ -90,12 +90,15 @@ smallest error a correct conversion can show there.
 
 ## Comparator offset
 
-The conversion does not correct the comparator offset. Over eight fixed-seed mismatch samples of the
-extracted comparator, from a DC sweep with the latch linearised (clean-clone CI run of 6f68875):
+The conversion does not correct the comparator offset. The table gives it over eight fixed-seed
+mismatch samples of the extracted comparator, from a DC sweep with the latch linearised (clean-clone
+CI run of 6f68875). Its figures are the spread of these eight samples, not a figure for the
+population. A standard deviation taken from eight samples is uncertain by about a quarter of itself
+(1/sqrt(2 x 7)), so three times the standard deviation below can understate the offset to budget for.
 
 | | typ_1p20V_27C | slow_1p08V_m40C | fast_1p32V_85C |
 |---|---|---|---|
-| offset sigma | 0.66 mV | 0.70 mV | 0.62 mV |
+| offset standard deviation of the eight samples | 0.66 mV | 0.70 mV | 0.62 mV |
 | largest offset | 1.44 mV | 1.45 mV | 1.43 mV |
 | largest conversion offset in the model | 0.72 LSB | 0.69 LSB | 0.76 LSB |
 | samples that miss 1 LSB at one of the four inputs | 1 of 8 (1.25 LSB) | 0 of 8 | 1 of 8 (1.25 LSB) |
@@ -119,7 +122,9 @@ from the built GDS.
 ## Limitations
 
 - At fast process and 85 C, leakage onto dac through the off precharge switches leaves a reload
-  error of 0.72 to 0.83 LSB (corner crossings, outside CI).
+  error of 0.72 to 0.83 LSB (corner crossings, outside CI). The model leaves this leakage out, so the
+  circuit's DNL and INL at fast_1p32V_85C are larger than the model's figures in the table. No bench
+  of the project measures the circuit's DNL or INL.
 - The logic current is 47.0 uA, above the plan's 10 uA, almost all of it in the clock pins of 70
   flip-flops. The total with the analog current, 79.2 uA, stays within 80 uA by a small margin.
 - The calibrated ratio over 200 noisy calibrations of the model splits between two adjacent trim
