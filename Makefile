@@ -63,9 +63,10 @@ signoff: rtl layout schematic
 	@mkdir -p build/logs; failed=""; \
 	signoff run signoff/grisar.toml > build/logs/grisar.log 2>&1 & main=$$!; \
 	for config in $(SMALL_CONFIGS); do \
-	  echo "signoff run $$config"; signoff run -j 2 $$config || failed="$$failed $$config"; done; \
+	  echo "signoff run $$config (started $$(date -u +%H:%M:%S))"; signoff run -j 2 $$config || failed="$$failed $$config"; done; \
+	echo "the configurations beside grisar ended $$(date -u +%H:%M:%S)"; \
 	wait $$main || failed="$$failed signoff/grisar.toml"; \
-	echo "signoff run signoff/grisar.toml"; cat build/logs/grisar.log; \
+	echo "signoff run signoff/grisar.toml (ended $$(date -u +%H:%M:%S))"; cat build/logs/grisar.log; \
 	if [ -n "$$failed" ]; then echo "signoff failed for:$$failed"; exit 1; fi
 
 test: unit signoff
@@ -80,7 +81,7 @@ crossings: rtl
 	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j 4 --out build/crossings
 
 # adc_cal at typ_1p20V_27C with the trtol of 1 that ngspice imposes on XSPICE decks, outside CI, for the
-# side-by-side with the deck's xtrtol=7 (doc/design_notes/solver_options.md).
+# side-by-side with the deck's xtrtol=14 (doc/design_notes/solver_options.md).
 build/adc_cal_trtol1.sp: bench/adc_cal.sp
 	mkdir -p build
 	test $$(grep -c '^\.option xtrtol=' $<) -eq 1

@@ -14,10 +14,14 @@ Grisar ADC, power-up calibration and four conversions
 * benches see the same circuit. That is below 0.5 pA on hold, against its 40 pA budget.
 .option rshunt=1e12
 
-* ngspice lowers trtol from 7 to 1 for every deck that holds an XSPICE device, and every other deck
-* runs at 7. Beside a run at 1 (make adc_cal_trtol1) every code stayed and no margin moved by a
-* tenth of its distance to the limit.
-.option xtrtol=7
+* ngspice lowers trtol from 7 to 1 for every deck that holds an XSPICE device. The trim code that
+* this deck's calibration finds has no limit of its own, and its figures are codes with a quarter LSB
+* of room and switch timing, so it takes trtol 14 and reltol 2e-4 in place of 1 and the header's
+* 1e-4: beside runs at 7 and 1e-4, every code stayed and no figure moved by a tenth of its distance
+* to its limit, with 23% fewer time points (note on solver options). make adc_cal_trtol1 runs the
+* deck without the xtrtol line.
+.option xtrtol=14
+.option reltol=2e-4
 
 * SUPPLIES AND REFERENCE
 vdd vdd 0 {vdd}

@@ -69,7 +69,9 @@ xbtrim5 trim5 high vdd 0 sg13g2_buf_1
 
 .control
 save dac
-tran 0.1n $&stop uic
+* The largest step is 1 ns, not the 0.1 ns of the output step, which took 65,000 time points for
+* the 6 us wait; the ratio moved by at most 0.3% of its distance to its limit (note on solver options).
+tran 0.1n $&stop 0 1n uic
 meas tran v1 find v(dac) at=$&probe1
 meas tran v2 find v(dac) at=$&probe2
 meas tran v2_floating find v(dac) at=$&before3

@@ -67,6 +67,9 @@ xlatch_high latch_high latch_clock latch_enable vdd vss sg13g2_and2_2
 xcomp_high hold_high dac_high latch_high out_high vdd vss comparator
 xout_high out_high_load out_high vdd vss sg13g2_buf_2
 
+* trtol 14 and reltol 2e-4 in place of 7 and the header's 1e-4 take 20% fewer time points, and moved
+* hold_droop by 0.3% of its distance to its limit (note on solver options).
+.option trtol=14 reltol=2e-4
 .tran 1n 20.1u
 .save v(hold_low) v(hold_high) i(vdd_sampler)
 

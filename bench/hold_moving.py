@@ -9,7 +9,7 @@ from trim_search import parse_values
 
 BENCH = Path(__file__).resolve().parent
 SAMPLER = BENCH.parent / "spice" / "sampler.spice"
-DECK_TIMEOUT = 2700   # s; the transient takes about 18 minutes at fast_1p32V_85C
+DECK_TIMEOUT = 4800   # s; the transient took 34 minutes at typ_1p20V_27C on a quiet machine of 2026-12-27
 MODEL_SOURCES = ["model/grisar_analog_model.sv", "model/moving_tb.sv"]
 CASES = {1: ("step_up_lsb", "step_down_lsb"), 2: ("ramp_30mv_up_lsb", "ramp_30mv_down_lsb"),
          3: ("ramp_100mv_up_lsb", "ramp_100mv_down_lsb")}
@@ -97,12 +97,15 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     folder = Path(os.environ["SIGNOFF_DIR"])
 
-    # TRANSISTORS
-    output = model_parameters.run_deck("hold_moving", deck(header, netlist), folder, timeout=DECK_TIMEOUT)
-    circuit = parse_values(output, FIGURES)
+    # TRANSISTORS AND MODEL PARAMETERS
+    # The moving-input deck and the parameter decks share no file, so they run at once.
+    found = model_parameters.concurrently({
+        "deck": (model_parameters.run_deck, "hold_moving", deck(header, netlist), folder, DECK_TIMEOUT),
+        "parameters": (model_parameters.measure, header, netlist, folder)})
+    circuit = parse_values(found["deck"], FIGURES)
+    parameters = found["parameters"]
 
     # MODEL
-    parameters = model_parameters.measure(header, netlist, folder)
     parameter_file = folder / "model_parameters.txt"
     model_parameters.write_parameters(parameters, parameter_file)
     binary = model_sim.compile_model(folder, MODEL_SOURCES, "moving")

@@ -1,5 +1,6 @@
 import os
 import sys
+from functools import partial
 from pathlib import Path
 
 import numpy
@@ -24,15 +25,34 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
 
     # BLOCK SIMULATIONS
-    parameters, parameter_file, binary = model_sim.build(header, netlist, folder)
-    offsets = model_parameters.comparator_offsets(header, netlist, folder)
+    # The parameter decks and the mismatch samples of the comparator run side by side, and so do the model's
+    # runs below; each run has its own files, and the figures are taken in the order written here.
+    blocks = model_parameters.concurrently({"build": (model_sim.build, header, netlist, folder),
+                                            "offsets": (model_parameters.comparator_offsets, header, netlist, folder)})
+    parameters, parameter_file, binary = blocks["build"]
+    offsets = blocks["offsets"]
     vref = parameters["vref_v"]
     lsb = vref / 256
     figures = {}
 
-    # CALIBRATION AND RAMP
+    # MODEL RUNS
+    # Each mismatch sample's comparator offset replaces the nominal one; everything else stays nominal.
     ramp = linearity.ramp_inputs(vref, RAMP_POINTS)
-    calibrations, conversions = model_sim.run(binary, parameter_file, folder, "ramp", ramp, seed=1, noise=1, trace=1)
+    sine = linearity.sine_inputs(vref, SINE_CONVERSIONS, SINE_CYCLES, SINE_AMPLITUDE)
+    four = [value * lsb for value in FOUR_INPUTS_LSB]
+    offset_ramp = linearity.ramp_inputs(vref, OFFSET_RAMP_POINTS)
+    model = (binary, parameter_file, folder)
+    runs = {"ramp": (partial(model_sim.run, seed=1, noise=1, trace=1), *model, "ramp", ramp),
+            "sine": (partial(model_sim.run, seed=2, noise=1), *model, "sine", sine),
+            "noise": (partial(model_sim.run, seed=1001, noise=1, calibrations=NOISE_CALIBRATIONS), *model, "noise", ())}
+    for number, offset in enumerate(offsets, 1):
+        shift = offset - parameters["comparator_offset_v"]
+        runs[number] = (partial(model_sim.run, seed=number, noise=0, offset_shift=f"{shift:.9e}"), *model,
+                        f"offset_{number}", four + offset_ramp)
+    results = model_parameters.concurrently(runs)
+
+    # CALIBRATION AND RAMP
+    calibrations, conversions = results["ramp"]
     _, code, cycles, ratio = calibrations[0]
     ramp_codes = [conversion[2] for conversion in conversions]
     static = linearity.ramp_figures(ramp_codes, RAMP_POINTS)
@@ -42,16 +62,14 @@ def main():
                    missing_codes=static["missing_codes"], dnl_lsb=static["dnl_lsb"], inl_lsb=static["inl_lsb"])
 
     # NEAR-FULL-SCALE SINE
-    sine = linearity.sine_inputs(vref, SINE_CONVERSIONS, SINE_CYCLES, SINE_AMPLITUDE)
-    _, conversions = model_sim.run(binary, parameter_file, folder, "sine", sine, seed=2, noise=1)
+    _, conversions = results["sine"]
     bits, spectrum = linearity.enob([conversion[2] for conversion in conversions], SINE_CYCLES)
     numpy.savetxt(folder / "sine_spectrum.txt", spectrum, header="power of each bin, signal in bin "
                   f"{SINE_CYCLES} of {SINE_CONVERSIONS}", fmt="%.6e")
     figures["enob_bits"] = bits
 
     # CALIBRATION SPREAD OVER SEEDED NOISE
-    calibrations, _ = model_sim.run(binary, parameter_file, folder, "noise", (), seed=1001, noise=1,
-                                    calibrations=NOISE_CALIBRATIONS)
+    calibrations, _ = results["noise"]
     ratios = [calibration[3] for calibration in calibrations]
     numpy.savetxt(folder / "noise_calibrations.txt", numpy.array([calibration[:4] for calibration in calibrations]),
                   header="seed code cycles ratio_error_pct", fmt="%.6g")
@@ -62,14 +80,9 @@ def main():
                    trim_code_low=min(c[1] for c in calibrations), trim_code_high=max(c[1] for c in calibrations))
 
     # CONVERSION OFFSET OVER THE MISMATCH SAMPLES
-    # Each sample's comparator offset replaces the nominal one; everything else stays nominal.
-    four = [value * lsb for value in FOUR_INPUTS_LSB]
-    offset_ramp = linearity.ramp_inputs(vref, OFFSET_RAMP_POINTS)
     sample_offsets, sample_errors = [], []
-    for number, offset in enumerate(offsets, 1):
-        shift = offset - parameters["comparator_offset_v"]
-        _, conversions = model_sim.run(binary, parameter_file, folder, f"offset_{number}", four + offset_ramp,
-                                       seed=number, noise=0, offset_shift=f"{shift:.9e}")
+    for number in range(1, len(offsets) + 1):
+        _, conversions = results[number]
         codes = [conversion[2] for conversion in conversions]
         errors = linearity.code_errors(four + offset_ramp, codes, lsb)
         inner = [error for error, code in zip(errors[4:], codes[4:]) if 0 < code < 255]

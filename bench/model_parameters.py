@@ -4,13 +4,14 @@ import re
 import subprocess
 import sys
 from bisect import bisect_left
+from concurrent.futures import ThreadPoolExecutor, wait
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from trim_search import SearchError, corner_parameter, errors, parse_values, ratio_pct  # noqa: E402
 
 BENCH = Path(__file__).resolve().parent
-DECK_TIMEOUT = 600     # s, for each ngspice run
+DECK_TIMEOUT = 1800    # s, for each ngspice run; up to eight run at once beside other benches
 READ_DELAY = 5e-9      # a switch's node is read this long after its control starts to fall
 LEAD = 2e-9            # and a settled level this long before
 PEDESTAL_DELAY = 10e-9
@@ -389,16 +390,32 @@ def measure(header, netlist, folder):
     header_text = Path(header).read_text()
     vref = corner_parameter(header_text, "vref")
     parameters = {"vref_v": vref, "temperature_k": header_temperature(header_text)}
-    parameters.update(capacitances(header, netlist, folder, vref))
-    parameters.update(dac_transients(header, netlist, folder, vref))
+    # The six decks share no file and no result, so they run side by side, each in its own ngspice.
+    found = concurrently({"capacitances": (capacitances, header, netlist, folder, vref),
+                          "dac": (dac_transients, header, netlist, folder, vref),
+                          "sampler": (sampler_transient, header, netlist, folder, vref),
+                          "coupling": (dac_coupling, header, netlist, folder),
+                          "offset": (comparator_offset, header, netlist, folder),
+                          "noise": (comparator_noise, header, netlist, folder)})
+    parameters.update(found["capacitances"])
+    parameters.update(found["dac"])
     middle = parameters["c1_f"] + parameters[f"trim_weight{TRIM_BITS - 1}_f"]
     parameters["ratio_mid_ac_pct"] = (middle / parameters["c2_f"] - 1) * 100
-    parameters.update(sampler_transient(header, netlist, folder, vref))
-    parameters.update(dac_coupling(header, netlist, folder))
-    parameters["comparator_offset_v"] = comparator_offset(header, netlist, folder)
-    parameters["comparator_noise_v"] = comparator_noise(header, netlist, folder)
+    parameters.update(found["sampler"])
+    parameters.update(found["coupling"])
+    parameters["comparator_offset_v"] = found["offset"]
+    parameters["comparator_noise_v"] = found["noise"]
     check_finite(parameters)
     return parameters
+
+
+def concurrently(calls, workers=4):
+    """{name: result} of calls {name: (function, *arguments)}, run on up to workers threads. Every call
+    runs to its end, and the first error in the order of calls is raised."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {name: pool.submit(*call) for name, call in calls.items()}
+        wait(futures.values())
+    return {name: future.result() for name, future in futures.items()}
 
 
 def comparator_offsets(header, netlist, folder, samples=8):
@@ -406,11 +423,13 @@ def comparator_offsets(header, netlist, folder, samples=8):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header_text = Path(header).read_text()
-    offsets = []
+    calls = {}
     for seed in range(1, samples + 1):
         sample_header = folder / f"header_sample_{seed}.spice"
         sample_header.write_text(mismatch_header(header_text, seed))
-        offsets.append(comparator_offset(sample_header, netlist, folder, f"model_offset_sample_{seed}"))
+        calls[seed] = (comparator_offset, sample_header, netlist, folder, f"model_offset_sample_{seed}")
+    found = concurrently(calls)
+    offsets = [found[seed] for seed in range(1, samples + 1)]
     check_finite(dict(enumerate(offsets)))
     return offsets
 

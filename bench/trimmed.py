@@ -4,6 +4,7 @@ from pathlib import Path
 
 import adc_cal_post
 import full_circuit
+import model_parameters
 import model_sim
 import trim_search
 
@@ -13,17 +14,21 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     supply = float(os.environ["SIGNOFF_VDD"])
 
-    # TRIM SEARCH ON THE BLOCKS
-    result, reruns = trim_search.find_code(header, netlist, folder)
+    # TRIM SEARCH, THEN THE WHOLE CIRCUIT WITH THE CODE LOADED
+    # The model's parameter decks share no file with these two runs and go beside them.
+    def circuit():
+        result, reruns = trim_search.find_code(header, netlist, folder)
+        figures = full_circuit.convert_loaded(result.code, header, netlist, str(folder), supply)
+        if figures["trim_code"] != result.code:
+            raise ValueError(f"trim pins read {figures['trim_code']} but {result.code} was loaded")
+        return result, reruns, figures
 
-    # WHOLE CIRCUIT WITH THE CODE LOADED
-    figures = full_circuit.convert_loaded(result.code, header, netlist, str(folder), supply)
-    if figures["trim_code"] != result.code:
-        raise ValueError(f"trim pins read {figures['trim_code']} but {result.code} was loaded")
+    found = model_parameters.concurrently({"circuit": (circuit,), "model": (model_sim.build, header, netlist, folder)})
+    result, reruns, figures = found["circuit"]
+    parameters, parameter_file, binary = found["model"]
 
     # MODEL WITH THE SAME CODE AND INPUTS
     # The transient has no noise, so the model runs without its noise draws.
-    parameters, parameter_file, binary = model_sim.build(header, netlist, folder)
     lsb = parameters["vref_v"] / 256
     inputs = [value * lsb for value in adc_cal_post.INPUTS_LSB]
     _, conversions = model_sim.run(binary, parameter_file, folder, "agreement", inputs, noise=0,
