@@ -9,13 +9,16 @@ from trim_search import parse_values
 
 BENCH = Path(__file__).resolve().parent
 SAMPLER = BENCH.parent / "spice" / "sampler.spice"
-DECK_TIMEOUT = 4800   # s; the transient took 34 minutes at typ_1p20V_27C on a quiet machine of 2026-12-27
+DECK_TIMEOUT = 4800   # s; one side took 10 to 11 minutes at each corner beside other runs on 2026-12-27
 MODEL_SOURCES = ["model/grisar_analog_model.sv", "model/moving_tb.sv"]
 CASES = {1: ("step_up_lsb", "step_down_lsb"), 2: ("ramp_30mv_up_lsb", "ramp_30mv_down_lsb"),
          3: ("ramp_100mv_up_lsb", "ramp_100mv_down_lsb")}
 FIGURES = [name for pair in CASES.values() for name in pair] + ["hold_step_lsb", "hold_ramp_lsb",
                                                                  "sampler_gate_stress_v", "sampler_drain_source_v"]
-SIDES = ("low", "high")
+# Each side's deck prints these; the low side's input moves up and the high side's down.
+SIDE_FIGURES = ["step_lsb", "ramp_30mv_lsb", "ramp_100mv_lsb", "sampler_gate_stress_v", "sampler_drain_source_v"]
+SIDES = {"low": {"SIDE_UP": "1", "SIDE_C2_REF": "low", "SIDE_C2_GND": "high", "direction": "up"},
+         "high": {"SIDE_UP": "0", "SIDE_C2_REF": "high", "SIDE_C2_GND": "low", "direction": "down"}}
 
 
 def sampler_devices(path=SAMPLER):
@@ -34,15 +37,15 @@ def sampler_devices(path=SAMPLER):
     return ports, devices
 
 
-def core_node(name, ports, side):
-    """The deck's node for a sampler node inside the core of one side."""
-    outside = {"vin": f"vin_{side}", "hold": f"hold_{side}", "sample": "sample", "tie": "tie", "vdd": "vdd",
-               "vss": "vss", "neg": f"xcore_{side}.neg"}
+def core_node(name, ports):
+    """The deck's node for a sampler node inside the core."""
+    outside = {"vin": "vin", "hold": "hold", "sample": "sample", "tie": "tie", "vdd": "vdd", "vss": "vss",
+               "neg": "xcore.neg"}
     if name in ports:
         if name not in outside:
             raise RuntimeError(f"sampler port {name} has no node in the deck")
         return outside[name]
-    return f"xcore_{side}.xsampler_{name}"
+    return f"xcore.xsampler_{name}"
 
 
 def stress_lines(ports, devices):
@@ -53,23 +56,42 @@ def stress_lines(ports, devices):
         if drain != source:
             drain_pairs.add(tuple(sorted((drain, source))))
     nodes, lets = set(), []
-    for side in SIDES:
-        for target, pairs in (("stress", gate_pairs), ("drain_source", drain_pairs)):
-            for first, second in sorted(pairs):
-                a, b = core_node(first, ports, side), core_node(second, ports, side)
-                nodes.update((a, b))
-                lets.append(f"let {target} = max({target}, vecmax(abs(v({a}) - v({b}))))")
+    for target, pairs in (("stress", gate_pairs), ("drain_source", drain_pairs)):
+        for first, second in sorted(pairs):
+            a, b = core_node(first, ports), core_node(second, ports)
+            nodes.update((a, b))
+            lets.append(f"let {target} = max({target}, vecmax(abs(v({a}) - v({b}))))")
     return "save " + " ".join(sorted(nodes)), lets
 
 
-def deck(header, netlist):
+def deck(header, netlist, side):
+    """The deck of one side, with its levels and the stress lines written in."""
     text = model_parameters.deck_text(BENCH / "hold_moving.sp", header, netlist, mark_end=True)
     save, lets = stress_lines(*sampler_devices())
-    for marker, lines in (("* STRESS NODES", [save]), ("* STRESS PAIRS", lets)):
+    places = {"* STRESS NODES": save, "* STRESS PAIRS": "\n".join(lets)}
+    places.update((marker, value) for marker, value in SIDES[side].items() if marker.startswith("SIDE_"))
+    for marker, value in places.items():
         if text.count(marker) != 1:
-            raise RuntimeError(f"hold_moving.sp must hold the line {marker!r} once")
-        text = text.replace(marker, "\n".join(lines))
+            raise RuntimeError(f"hold_moving.sp must hold {marker!r} once")
+        text = text.replace(marker, value)
     return text
+
+
+def combined(sides):
+    """The bench's figures from the figures of each side's deck: the cases under the direction of the
+    side's input, and the largest of both sides for the rows."""
+    circuit = {}
+    for side, values in sides.items():
+        direction = SIDES[side]["direction"]
+        for name in ("step", "ramp_30mv", "ramp_100mv"):
+            circuit[f"{name}_{direction}_lsb"] = values[f"{name}_lsb"]
+    circuit["hold_step_lsb"] = max(values["step_lsb"] for values in sides.values())
+    circuit["hold_ramp_lsb"] = max(values[name] for values in sides.values() for name in ("ramp_30mv_lsb", "ramp_100mv_lsb"))
+    for name in ("sampler_gate_stress_v", "sampler_drain_source_v"):
+        circuit[name] = max(values[name] for values in sides.values())
+    if sorted(circuit) != sorted(FIGURES):
+        raise RuntimeError(f"the sides gave {sorted(circuit)}, not the bench's figures")
+    return circuit
 
 
 def model_cases(binary, parameter_file, folder):
@@ -98,11 +120,12 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
 
     # TRANSISTORS AND MODEL PARAMETERS
-    # The moving-input deck and the parameter decks share no file, so they run at once.
-    found = model_parameters.concurrently({
-        "deck": (model_parameters.run_deck, "hold_moving", deck(header, netlist), folder, DECK_TIMEOUT),
-        "parameters": (model_parameters.measure, header, netlist, folder)})
-    circuit = parse_values(found["deck"], FIGURES)
+    # The two sides' decks and the parameter decks share no file, so they run side by side.
+    calls = {side: (model_parameters.run_deck, f"hold_moving_{side}", deck(header, netlist, side), folder, DECK_TIMEOUT)
+             for side in SIDES}
+    calls["parameters"] = (model_parameters.measure, header, netlist, folder)
+    found = model_parameters.concurrently(calls)
+    circuit = combined({side: parse_values(found[side], SIDE_FIGURES) for side in SIDES})
     parameters = found["parameters"]
 
     # MODEL
