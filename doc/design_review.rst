@@ -326,9 +326,9 @@ yet rows. D11 came later, from a run of the calibration on the schematics.
        below vss and the note on the moving input.
      - hold_moving at every corner: rows hold_step (0.5 LSB), hold_ramp (0.25 LSB) and
        sampler_gate_stress (1.6 V), and the same bench at the four crossings (``make crossings``).
-       In the clean-clone CI run of 6f68875 hold_step read at most 0.376 LSB, hold_ramp 0.174 LSB
-       and the gate 1.532 V, all at fast_1p32V_85C; at the crossings (6f68875, outside CI) at most
-       0.484 LSB, 0.193 LSB and 1.592 V.
+       In the clean-clone CI run of 79cafe8 hold_step read at most 0.376 LSB, hold_ramp 0.167 LSB
+       and the gate 1.540 V, all at fast_1p32V_85C; at the crossings (6f68875, outside CI, with
+       both sides of the bench in one deck) at most 0.484 LSB, 0.193 LSB and 1.592 V.
    * - D2
      - serious
      - Hold followed 0.224% of every dac step at fast_1p32V_85C (hold_dac_coupling on the extracted
@@ -349,7 +349,7 @@ yet rows. D11 came later, from a run of the calibration on the schematics.
        the bench's corner. The leakage onto dac by voltage is left to finding D3.
      - hold_moving runs the moving cases on the model beside the transistors (row
        model_moving_agreement, 0.25 LSB); model_agreement on the four inputs. In the clean-clone CI
-       run of 6f68875 model_moving_agreement read at most 0.230 LSB (fast_1p32V_85C) and model_agreement 0 LSB at every
+       run of 79cafe8 model_moving_agreement read at most 0.237 LSB (fast_1p32V_85C) and model_agreement 0 LSB at every
        corner; at the crossing cross_ff_85C_1p08V the model missed by 0.383 LSB (signoff/pending,
        crossing_model_moving).
    * - D9
@@ -361,15 +361,25 @@ yet rows. D11 came later, from a run of the calibration on the schematics.
        of the found code moved to ``make ratio_neighbours``. A larger step in adc_cal and
        hold_droop and looser tolerances in the trim search were tried and not taken. The
        clean-clone CI run of 670dfd2 took 70.1 minutes and 464 CPU minutes, so the aim is not met,
-       and the item stays in signoff/pending (ci_run_time).
+       and the item stays in signoff/pending (ci_run_time). After CI's own runs of later commits
+       stopped at its 120 minutes, b6016c6 takes trtol 14 and reltol 2e-4 in adc_cal and
+       hold_droop, whose figures hang on no trim code found on held microvolts, and a 1 ns largest
+       step in core_ratio, and runs the model's parameter decks, mismatch samples and model runs up
+       to four at a time, with every figure unchanged; hold_moving stopped on a collapsed step at
+       slow_1p08V_m40C with those options and keeps the header's, and whole trim searches at
+       typ_1p20V_27C with them turned a split vote. 79cafe8 runs hold_moving's two sides in
+       separate decks side by side. The clean-clone CI run of 79cafe8 took 101.8 minutes and 785
+       CPU minutes.
      - The note on solver options (every side-by-side), ``make adc_cal_trtol1``, and the README's run
        times from the clean-clone CI run.
    * - D10
      - moderate
      - trimmed took 33 to 40 minutes against a time-out of 60, and a run beside other simulation work
        lost it at all three corners.
-     - Every bench's minutes is at least twice its run time on a quiet machine: adc_cal 60, trimmed
-       80, ratio_mismatch 40, hold_droop 45, model 30, swap_test 20, the flow 40, the others 30.
+     - Every bench's minutes is at least twice its run time on a quiet machine: adc_cal 100, trimmed
+       130 and ratio_mismatch 100 (and grisar_schematic's ratio_schematic 100), which cover a trim
+       search that stops near its end and runs again at half the step, hold_moving 90 (each side 80),
+       hold_droop 45, model 30 (each parameter deck 30), swap_test 20, the flow 40, the others 30.
      - The README's run times beside each bench's minutes.
    * - D11
      - serious

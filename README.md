@@ -27,13 +27,12 @@ A conversion takes 100 cycles of the 10 MHz clock, and the input range is 0 to v
 
 Every block and the analog core are drawn, and every bench but grisar_schematic's simulates their
 extracted netlists (capacitance only); the kit cells of grisar_core stay schematic, which is why signoff
-labels the full-circuit rows "on the schematic". The row ratio_trimmed_schematic is from `signoff run
-signoff/grisar_schematic.toml` on commit 6f91791, which ended SIGNOFF PASS, and the other figures
-below are from the clean-clone `.ci/run` of commit 6f68875 (109.6 minutes wall, 647 CPU minutes on 8 cores, `time` around `.ci/run` with an empty HOME).
+labels the full-circuit rows "on the schematic". Every figure below is from the clean-clone `.ci/run`
+of commit 79cafe8 (101.8 minutes wall, 785 CPU minutes on 8 cores, `time` around `.ci/run` with an
+empty HOME).
 comparator, grisar_analog, sampler, serial_dac and trim_array ended SIGNOFF PASS, with the planted faults of
 comparator and serial_dac caught, and grisar ended SIGNOFF OPEN with only its pending row model_ratio_three_sigma failing (40 of 41 rows met, both planted faults caught, goal met). The full-circuit calibrations (adc_cal) ended on trim
-codes 32, 34 and 31 at typ, slow and fast; at typ_1p20V_27C the first transient stopped on a collapsed time step and the rerun
-at half the step went through (time_step_reruns = 1, see the note on the time-step collapse). The
+codes 32, 34 and 31 at typ, slow and fast, each in one transient at the 1 ns step (time_step_reruns = 0). The
 model, logic and flow rows are in the second table, and the datasheet (doc/datasheet.md) gives the
 figures by corner from the same run.
 
@@ -51,15 +50,15 @@ figures by corner from the same run.
 | comparator_bias_settle (comparator configuration) | 1.6 us | 1.22 us (0.95 at fast) | slow_1p08V_m40C | extracted comparator | met |
 | dac_capacitance (review R5) | 1 fF | 0.67 fF (0.49 at slow) | fast_1p32V_85C | extracted comparator | met |
 | hold_droop, still input (review R4) | 0.2 LSB | 0.121 LSB (0.044 at the best corner) | typ_1p20V_27C | extracted blocks | met |
-| hold_step, full-scale step 1 us after sampling (review D1) | 0.5 LSB | 0.376 LSB (0.286 typ, 0.252 slow) | fast_1p32V_85C | extracted core | met |
-| hold_ramp, ramps of 30 and 100 mV (review D1) | 0.25 LSB | 0.174 LSB (0.110 typ, 0.123 slow) | fast_1p32V_85C | extracted core | met |
-| sampler_gate_stress | 1.6 V | 1.532 V (1.464 typ, 1.389 slow) | fast_1p32V_85C | extracted core | met |
+| hold_step, full-scale step 1 us after sampling (review D1) | 0.5 LSB | 0.376 LSB (0.285 typ, 0.247 slow) | fast_1p32V_85C | extracted core | met |
+| hold_ramp, ramps of 30 and 100 mV (review D1) | 0.25 LSB | 0.167 LSB (0.110 typ, 0.113 slow) | fast_1p32V_85C | extracted core | met |
+| sampler_gate_stress | 1.6 V | 1.540 V (1.470 typ, 1.394 slow) | fast_1p32V_85C | extracted core | met |
 | hold_dac_coupling (review D2) | 0.05% | 0.035% (0.023 at the best corner) | fast_1p32V_85C | extracted core | met |
 | reload_injection (review R2) | 0.2 LSB | 0.119 LSB | typ_1p20V_27C | extracted blocks | met |
 | dac_settling (review R9) | 0.125 LSB | 0.0060 LSB | slow_1p08V_m40C | extracted blocks | met |
-| margin_precharge_to_share | 0.2 ns | 0.44 ns (0.77 at the best corner) | fast_1p32V_85C | extracted core | met |
-| margin_copy_to_share | 45 ns | 50.39 ns | fast_1p32V_85C | extracted core | met |
-| margin_share_to_precharge | 45 ns | 49.17 ns | slow_1p08V_m40C | extracted core | met |
+| margin_precharge_to_share | 0.2 ns | 0.45 ns (0.78 at the best corner) | fast_1p32V_85C | extracted core | met |
+| margin_copy_to_share | 45 ns | 50.40 ns | fast_1p32V_85C | extracted core | met |
+| margin_share_to_precharge | 45 ns | 49.15 ns | slow_1p08V_m40C | extracted core | met |
 | copy_pulses | 0 | 0 | every corner | extracted core | met |
 | core_ratio_mid (grisar_analog configuration) | 0.8% | 0.14% (0.02% at typ) | slow_1p08V_m40C | extracted core | met |
 | sampler_tracking, serial_dac_ratio_mid, trim_span_pct (their own configurations) | 0.125 LSB, 0.8%, at least 5.6% | 0.0056 LSB, 0.30%, 5.87% | fast, slow, fast | extracted blocks | met |
@@ -77,7 +76,7 @@ first):
 | model_ratio_three_sigma, 200 noise draws (reviews R6, S3) | 0.15% | 0.267% at fast (0.160 typ, 0.167 slow); worst single draw 0.134% | model | missed, in pending |
 | model_conversion_offset, 8 mismatch samples (review R8, stretch) | none | 0.76 LSB | model | reported |
 | model_agreement, model against the transistors | 1 LSB | 0 LSB at every corner | model and extracted core | met |
-| model_moving_agreement, moving-input cases (review D5) | 0.25 LSB | 0.230 LSB at fast (0.106 typ, 0.085 slow) | model and extracted core | met |
+| model_moving_agreement, moving-input cases (review D5) | 0.25 LSB | 0.237 LSB at fast (0.109 typ, 0.081 slow) | model and extracted core | met |
 | logic_failures | 0 | 0 (3 listed misses, see pending) | RTL and model | met |
 | logic_reset_unknowns | 0 | 0 | RTL | met |
 | flow_route_violations | 0 | 0 | routed sequencer | met |
@@ -91,7 +90,7 @@ Figures that no row gates yet: the reload error at fast_1p32V_85C (0.83 LSB on t
 commit f9ecc62, from `signoff sim signoff/grisar.toml dac_reload --corner fast_1p32V_85C`, which CI
 does not run at that corner, from leakage of the precharge switches onto dac), and the moving-input
 rows at the four crossings of the specification's ranges (hold_moving by `signoff sim
-bench/crossings.toml` on 6f68875, outside CI): hold_step at most 0.484 LSB, hold_ramp at most
+bench/crossings.toml` on 6f68875, outside CI, with both sides of the bench in one deck): hold_step at most 0.484 LSB, hold_ramp at most
 0.193 LSB and the sampler's gate at most 1.592 V (cross_ss_m40C_1p32V), all met, while the model's
 agreement reads 0.383 LSB at cross_ff_85C_1p08V (listed in signoff/pending). The trimmed ratio at the
 codes either side of the found one, which CI printed up to 19f7825, comes from `make
@@ -124,41 +123,42 @@ Two commands set up and run everything on a fresh machine:
 | `make plots RUN=folder LABEL=text` | draws the layout plot from the built GDS and the datasheet's model curves from a model bench run folder |
 | `make crossings` | runs the shortest bench of each block at the four crossings of the specification's ranges in bench/crossings.toml, outside CI (see the note on the corner crossings) |
 | `make ratio_neighbours` | runs ratio_mismatch's trim search for every mismatch sample and prints the trimmed ratio at the codes either side of the found one as well, outside CI |
-| `make adc_cal_trtol1` | runs adc_cal at typ_1p20V_27C with the trtol of 1 that ngspice imposes on XSPICE decks, for the side-by-side with the deck's xtrtol=7 (see the note on solver options) |
+| `make adc_cal_trtol1` | runs adc_cal at typ_1p20V_27C with the trtol of 1 that ngspice imposes on XSPICE decks, for the side-by-side with the deck's xtrtol=14 (see the note on solver options) |
 
-Run times on the extracted design, from the folders of the clean-clone CI run of commit 6f68875
-(minutes from a run's first file to its last, each run one ngspice thread; bench/run_times.py prints
-the table from a run folder). The machine also ran two helpers' block benches and four crossing runs
-during it (load about 10 on 8 cores), so these minutes are longer than on a quiet machine. A bench's
-minutes in signoff/grisar.toml, its time-out, are at least twice its longest run on a quiet machine:
+Run times on the extracted design, from the folders of the clean-clone CI run of commit 79cafe8
+(minutes from a run's first file to its last; bench/run_times.py prints the table from a run folder).
+The CPU minutes column counts one core a run (two for the flow), so it leaves out the parameter decks
+that model, trimmed and hold_moving run beside their own simulations, and hold_moving's second side.
+The machine ran nothing else; its load was 8 to 13 on 8 cores. A bench's minutes in signoff/grisar.toml, its time-out, are at least twice its longest run on
+a quiet machine, and for the trim searches twice a search that stops near its end and runs again at
+half the step:
 
 | Bench | Runs | Minutes a run | CPU minutes | Time-out minutes |
 |---|---|---|---|---|
-| ratio_mismatch | 24 | 13.0 to 30.1 | 386.4 | 40 |
-| adc_cal, typ with its rerun at half the step | 3 | 38.8 to 62.7 | 140.6 | 100 |
-| trimmed, with the model half | 3 | 43.6 to 49.9 | 138.2 | 80 |
-| hold_moving | 3 | 14.8 to 16.3 | 45.9 | 60 |
-| hold_droop | 3 | 7.0 to 10.0 | 24.1 | 45 |
-| model, parameters and model runs | 3 | 6.0 to 6.9 | 19.5 | 30 |
-| comparator_decision | 3 | 3.2 to 3.4 | 10.0 | 30 |
-| swap_test | 3 | 2.4 to 2.8 | 7.6 | 20 |
-| flow | 1 | 3.3 on two threads | 6.6 | 40 |
-| dac_reload | 2 | 2.4 to 2.5 | 4.9 | 30 |
-| hold_dac_coupling, dac_reload_known, comparator_cap, comparator_noise, comparator_known, logic, kit_rules | 17 | under 1 each | 4.8 | 30 |
-| all benches of grisar | 65 | | 788.6 | |
+| ratio_mismatch | 24 | 14.8 to 35.7 (slow_1p08V_m40C sample 1, run twice) | 449.9 | 100 |
+| trimmed, with the model half | 3 | 32.0 to 39.5 | 105.1 | 130 |
+| adc_cal | 3 | 28.7 to 28.8 | 86.2 | 100 |
+| hold_moving, two sides side by side | 3 | 10.6 to 11.9 | 33.9 | 90 |
+| hold_droop | 3 | 9.1 to 11.6 | 30.3 | 45 |
+| comparator_decision | 3 | 4.3 to 4.7 | 13.5 | 30 |
+| model, parameters and model runs | 3 | 3.8 to 4.3 | 12.0 | 30 |
+| swap_test | 3 | 3.4 to 3.8 | 10.6 | 20 |
+| flow | 1 | 5.3 on two threads | 10.5 | 40 |
+| dac_reload | 2 | 3.4 to 3.6 | 7.0 | 30 |
+| hold_dac_coupling, dac_reload_known, comparator_cap, comparator_noise, comparator_known, logic, kit_rules | 17 | under 1.5 each | 6.6 | 30 |
+| all benches of grisar | 65 | | 765.6 | |
 
-The CI run took 109.6 minutes of wall time and 647 CPU minutes on 8 cores (`time` around `.ci/run`),
-against 70.1 and 464 for commit 670dfd2. The new hold_moving and hold_dac_coupling benches, the rerun
-of adc_cal at typ_1p20V_27C and the load of the other work account for the rise; the aim of 45
-minutes and 330 CPU minutes is not met, and signoff/pending (ci_run_time) says why.
-
-With grisar_schematic beside grisar, the clean-clone CI run of 58db292 took 115.4 minutes of wall time
-and 838 CPU minutes with nothing else running on the machine, 5 minutes inside CI's limit of 120.
-grisar_schematic's six calibrations took 43 minutes on the two cores beside grisar. hold_moving and
-hold_droop were the last long benches to start (90 minutes in), so their rows now come first among the
-project's rows of grisar.toml, and signoff starts them before the short benches. The clean-clone CI
-run of 6594c45, with that order, took 98.7 minutes of wall time and 721 CPU minutes, every
-configuration ending as in the run of 58db292.
+grisar_schematic's six calibrations took 12.4 to 14.5 minutes each on the two cores beside grisar
+(82.0 CPU minutes). The CI run took 101.8 minutes of wall time and 785 CPU minutes on 8 cores (`time`
+around `.ci/run` with an empty HOME); the configurations beside grisar ended 47 minutes in, grisar
+ended at 101.8 minutes, and its two planted faults took the last 238 s. The aim of 30 minutes is not
+met, and signoff/pending (ci_run_time) says why: the 33 trim searches of a run (ratio_mismatch 24,
+grisar_schematic 6, trimmed 3) take about two thirds of the CPU minutes above and keep their solver
+options, because every looser option tried turned a split vote and with it a trim code (note on
+solver options). hold_moving starts after the benches of the locked rows, so its runs fall near the
+end of a CI run. Since 79cafe8 it runs each side's core in its own deck beside the other, and its
+runs took 10.6 to 11.9 minutes, where the deck of both sides took 19.9 minutes at typ_1p20V_27C
+beside other runs (`signoff sim` of b6016c6).
 
 ## Blocks
 

@@ -56,7 +56,7 @@ cal_done is high, kept outside, and loaded at a later power-up with trim_load hi
 Every figure below names its source. "Extracted" means the four analog blocks and their wiring as
 drawn and extracted (capacitance only), with the kit cells of the driver level as transistors from the
 kit's netlists. "Model" means the real-number model with its parameters simulated on that extraction at
-the same corner. Every figure is from the clean-clone CI run of 6f68875, in which every configuration
+the same corner. Every figure is from the clean-clone CI run of 79cafe8, in which every configuration
 ended SIGNOFF PASS except grisar, which ended SIGNOFF OPEN on its pending rows.
 
 | Parameter | typ_1p20V_27C | slow_1p08V_m40C | fast_1p32V_85C | Limit | Source |
@@ -68,7 +68,7 @@ ended SIGNOFF PASS except grisar, which ended SIGNOFF OPEN on its pending rows.
 | logic current at 10 MHz | 47.0 uA | | | | routed netlist, typical Liberty |
 | model against transistors at the four inputs, trim code loaded | 0 LSB | 0 LSB | 0 LSB | 1 LSB | model and extracted |
 | trimmed ratio error, 8 mismatch samples, worst | 0.070% | 0.059% | 0.111% | 0.15% | extracted |
-| the same on the schematics with estimated wire loads, 2 mismatch samples (`signoff run` of grisar_schematic on 6f91791) | 0.034% | 0.068% | 0.028% | 0.15% | schematic |
+| the same on the schematics with estimated wire loads, 2 mismatch samples (grisar_schematic) | 0.034% | 0.068% | 0.028% | 0.15% | schematic |
 | missing codes after trim | 0 | 0 | 0 | 0 | model |
 | DNL after trim (at fast_1p32V_85C see limitations) | 0.19 LSB | 0.09 LSB | 0.22 LSB | 0.8 LSB | model |
 | INL after trim (end points, at fast_1p32V_85C see limitations) | 0.16 LSB | 0.09 LSB | 0.22 LSB | | model |
@@ -80,9 +80,9 @@ ended SIGNOFF PASS except grisar, which ended SIGNOFF OPEN on its pending rows.
 | comparator decision time, latest | 2.02 ns | 3.50 ns | 1.50 ns | 5 ns | extracted |
 | hold droop over one conversion, still input | 0.121 LSB | 0.099 LSB | 0.044 LSB | 0.2 LSB | extracted |
 | hold error after a full-scale step of vin 1 us after sampling | 0.29 LSB | 0.25 LSB | 0.38 LSB | 0.5 LSB | extracted |
-| hold error for ramps of 30 and 100 mV across the conversion | 0.11 LSB | 0.12 LSB | 0.17 LSB | 0.25 LSB | extracted |
+| hold error for ramps of 30 and 100 mV across the conversion | 0.11 LSB | 0.11 LSB | 0.17 LSB | 0.25 LSB | extracted |
 | share of a dac move that reaches a floating hold | 0.026% | 0.023% | 0.035% | 0.05% | extracted |
-| highest gate voltage of a sampler device against its other terminals | 1.46 V | 1.39 V | 1.53 V | 1.6 V (kit) | extracted |
+| highest gate voltage of a sampler device against its other terminals | 1.47 V | 1.39 V | 1.54 V | 1.6 V (kit) | extracted |
 | comparator bias settling from power-up | 1.06 us | 1.22 us | 0.95 us | 1.6 us | extracted |
 
 The inputs 12.25, 127.75, 243.75 and 128.25 LSB sit 0.25 LSB from code centres, so 0.25 LSB is the
@@ -92,7 +92,7 @@ smallest error a correct conversion can show there.
 
 The conversion does not correct the comparator offset. The table gives it over eight fixed-seed
 mismatch samples of the extracted comparator, from a DC sweep with the latch linearised (clean-clone
-CI run of 6f68875). Its figures are the spread of these eight samples, not a figure for the
+CI run of 79cafe8). Its figures are the spread of these eight samples, not a figure for the
 population. A standard deviation taken from eight samples is uncertain by about a quarter of itself
 (1/sqrt(2 x 7)), so three times the standard deviation below can understate the offset to budget for.
 

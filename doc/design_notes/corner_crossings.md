@@ -32,7 +32,9 @@ configuration judges them at one corner only.
 ## Moving input
 
 hold_moving was run at the four crossings on commit 6f68875 (`signoff sim bench/crossings.toml
-hold_moving --corner ...`, the sampler with its pump on neg, on the extracted core). The sampler
+hold_moving --corner ...`, the sampler with its pump on neg, on the extracted core, with both sides
+of the bench in one deck as it was then; the note on the moving input gives how much splitting them
+moved the rows at the three sign-off corners). The sampler
 gate row of the table above is from the earlier sampler, whose switch gate in hold sat on vss.
 
 | Row (bench figure) | Limit | ss -40 C 1.32 V | ff 85 C 1.08 V | ss, bcs passives | ff, wcs passives |

@@ -69,17 +69,40 @@ deck in which the latch rests and dac is reset, and there hold drifts up by abou
 microsecond at fast_1p32V_85C, more than in the conversions. So the model reads the step up about
 0.2 LSB above the transistors at that corner, inside the row's 0.25 LSB.
 
+## The bench
+
+hold_moving drives two copies of grisar_analog: the low side samples the bottom of the range with dac
+reset to vss while its input moves up, and the high side samples the top with C2 at vref while its
+input moves down. Until 79cafe8 both sat in one deck and shared its sample and latch drivers and its
+vref network, so each core's switching reached the other, and the deck took 19.9 minutes at
+typ_1p20V_27C beside other runs (`signoff sim` of b6016c6). Each side now has its own deck, drivers
+and vref network, and the two decks run side by side, which halves the bench's run near the end of
+a CI run. The same bench before and after (before: that `signoff sim` at typ_1p20V_27C, the
+clean-clone CI run of 6f68875 at the other corners; after: the clean-clone CI run of 79cafe8):
+
+| Row | Limit | typ, before | typ, after | slow, before | slow, after | fast, before | fast, after |
+|---|---|---|---|---|---|---|---|
+| hold_step | 0.5 LSB | 0.2856 | 0.2854 | 0.252 | 0.247 | 0.376 | 0.376 |
+| hold_ramp | 0.25 LSB | 0.1097 | 0.1096 | 0.123 | 0.113 | 0.174 | 0.167 |
+| sampler_gate_stress | 1.6 V | 1.464 | 1.470 | 1.389 | 1.394 | 1.532 | 1.540 |
+| model_moving_agreement | 0.25 LSB | 0.1057 | 0.1093 | 0.085 | 0.081 | 0.230 | 0.237 |
+
+The largest moves are the ramps at slow and fast, 0.007 to 0.010 LSB lower without the other core,
+and the agreement at fast_1p32V_85C, 0.007 LSB closer to its limit, because the transistors' step up
+fell by 0.007 LSB, to 0.365 LSB, while the model's stayed at 0.602 LSB; the model's runs do not change.
+
 ## Figures of the CI run
 
-In the clean-clone CI run of 6f68875 the rows read, at typ_1p20V_27C, slow_1p08V_m40C and
+In the clean-clone CI run of 79cafe8 the rows read, at typ_1p20V_27C, slow_1p08V_m40C and
 fast_1p32V_85C:
 
 | Row | Limit | typ | slow | fast |
 |---|---|---|---|---|
-| hold_step | 0.5 LSB | 0.286 | 0.252 | 0.376 |
-| hold_ramp | 0.25 LSB | 0.110 | 0.123 | 0.174 |
-| sampler_gate_stress | 1.6 V | 1.464 | 1.389 | 1.532 |
-| model_moving_agreement | 0.25 LSB | 0.106 | 0.085 | 0.230 |
+| hold_step | 0.5 LSB | 0.285 | 0.247 | 0.376 |
+| hold_ramp | 0.25 LSB | 0.110 | 0.113 | 0.167 |
+| sampler_gate_stress | 1.6 V | 1.470 | 1.394 | 1.540 |
+| model_moving_agreement | 0.25 LSB | 0.109 | 0.081 | 0.237 |
 | hold_dac_coupling | 0.05% | 0.026 | 0.023 | 0.035 |
 
-The four crossings of the specification's ranges are in the note on the corner crossings.
+The four crossings of the specification's ranges, run with both sides in one deck, are in the note
+on the corner crossings.

@@ -16,6 +16,13 @@ with the option added to the header or the tran line. Iterations and time
 points are ngspice's own counts (`rusage all` or `.option acct`), which do not depend on the load of
 the machine. CPU seconds do, by up to a third between a quiet and a busy machine.
 
+Some runs named in the later sections were made on commits that never reached main, because CI's
+own runs of 93bdbea and da43a87 stopped at its time limit and that work was committed again:
+f696c0e and 93bdbea had the decks and bench scripts of d884ba4 with documents changed, 2560f76 had
+those of d884ba4 with the options that the section on looser tolerances below tried, hold_moving's
+among them, and da43a87 came after 2560f76. The trim search is that of d884ba4 in all of them, and
+b6016c6 holds the options that this note takes.
+
 ## Where a trim search spends its time
 
 One trim search (ratio_mismatch, typ_1p20V_27C sample 1) took 116,257 time points, of which 22,688
@@ -37,8 +44,8 @@ truncation error.
 ## xtrtol on the decks with XSPICE devices (taken)
 
 With the sequencer in d_cosim, ngspice lowers trtol to 1 in adc_cal and in the loaded step of
-trimmed, which is built from the adc_cal deck. `.option xtrtol=7` in bench/adc_cal.sp restores the 7
-of every other deck. The adc_cal deck of the reference run at each corner, with that line added:
+trimmed, which is built from the adc_cal deck. `.option xtrtol=7` in bench/adc_cal.sp restored the 7
+of every other deck (the deck now takes 14, see the section on looser tolerances below). The adc_cal deck of the reference run at each corner, with that line added:
 
 | Figure | typ, trtol 1 | typ, 7 | slow, trtol 1 | slow, 7 | fast, trtol 1 | fast, 7 |
 |---|---|---|---|---|---|---|
@@ -146,6 +153,23 @@ codes straddle the balance), but a flipped code moves a trimmed ratio by about 0
 than a tenth of the margin of every sample. The trim search therefore keeps its options, and so do
 ratio_mismatch, swap_test and the search of trimmed. chgtol 1e-13 also split the votes of a
 single decision in the short run, and chgtol 1e-12 reversed the held difference.
+
+### Whole searches at typ_1p20V_27C (not taken)
+
+After CI's own run of da43a87 also stopped at its limit, the eight searches of ratio_mismatch at
+typ_1p20V_27C were run again as `signoff sim signoff/grisar.toml ratio_mismatch` on a clone of
+da43a87 with one change each, against the clean-clone CI run of 2560f76, whose trim search is the
+same. Both sets ran together on the 8 cores and were stopped once they had shown what follows.
+
+| Change | Decisions compared | Largest shift of hold - dac | Vote counts that changed |
+|---|---|---|---|
+| trtol 14 and reltol 2e-4 | 38 (3 to 5 a sample) | 18.1 uV | sample 6, first decision, 3 of 9 high to 1; sample 8, fifth decision, 3 of 9 to 6 |
+| largest step 2 ns | 32 (4 a sample) | 2.2 uV | none |
+
+With trtol 14 and reltol 2e-4 the fifth decision of sample 8 went the other way, so its search
+and trim code change, as at slow_1p08V_m40C above. The 2 ns step was not run to the end: the 1 ns
+points cost about one iteration each, so halving them saves at most about 18,000 of the 383,884
+iterations of a search (5%), and a 20 ns step moved a held difference by 13 uV in the short run.
 
 ## Ratios either side of the found code
 
@@ -323,3 +347,85 @@ script's output, unedited:
 
 106 of 106 figures with a limit are within a tenth of their margin; 28 figures have no limit; 0 figures of the first run are not in the second.
 Largest change: margin_precharge_to_share at fast_1p32V_85C, 0.010 of its margin.
+
+## Looser tolerances on the decks that search no code (taken on adc_cal and hold_droop)
+
+The clean-clone CI run of f696c0e took 118.6 minutes of wall time and 861 CPU minutes, and CI's own
+run of the same benches stopped at its limit of 120 minutes. The trim searches keep their options,
+for the reason given in the section on their tolerances above: a flipped split vote moves a trimmed
+ratio by a trim step. The decks below search no code on held microvolts, or only through the
+sequencer's own calibration in adc_cal, whose trim code is no figure with a limit. Each took trtol
+14 and reltol 2e-4 in place of 7 (xtrtol 7 in adc_cal) and the header's 1e-4, the pair that cut the
+iterations of the short trim search by 24% in the table above.
+
+The reference is the clean-clone CI run of f696c0e. The second runs are `signoff sim
+signoff/grisar.toml` on a clone of 93bdbea, whose benches are those of f696c0e, with only the option
+lines added, six runs side by side on the 8 cores. Time points are the data rows that ngspice
+counts at the end of each transient (accepted points).
+
+**adc_cal, every corner**, which the loaded step of trimmed shares through the adc_cal deck:
+
+| Figure (limit) | typ, before | typ, after | slow, before | slow, after | fast, before | fast, after |
+|---|---|---|---|---|---|---|
+| trim code; four codes; cal_cycles (400) | 32; 12 127 243 128; 376 | the same | 34; the same; 376 | the same | 31; the same; 376 | the same |
+| precharge_to_share_ns (min 0.2) | 0.5506 | 0.5510 | 0.7651 | 0.7757 | 0.4418 | 0.4462 |
+| copy_to_share_ns (min 45) | 50.4456 | 50.4507 | 50.5672 | 50.5769 | 50.3923 | 50.3965 |
+| share_to_precharge_ns (min 45) | 49.3949 | 49.3778 | 49.1707 | 49.1457 | 49.4955 | 49.4875 |
+| copy_pulses (max 0) | 0 | 0 | 0 | 0 | 0 | 0 |
+| supply_current_ua (max 80, typ) | 32.2190 | 32.1903 | 23.9128 | 23.8983 | 42.0194 | 42.0370 |
+| time_step_reruns | 1 | 0 | 0 | 0 | 0 | 0 |
+| time points | 258,384 at 0.5 ns, after the 1 ns run stopped at 42.85 us | 140,951 | 182,970 | 141,531 | 186,621 | 142,233 |
+
+The first 10 us of the fast_1p32V_85C deck, run by hand with `rusage all`, took 101,168 iterations
+before and 77,624 after. The largest share of a margin is precharge_to_share_ns at slow_1p08V_m40C,
+0.0106 ns or 1.9% of 0.565 ns. The goal total_current_ua (power_analog plus power_logic, at most 80
+uA) moves by 0.029 uA, 3.7% of its 0.767 uA. The run at typ_1p20V_27C no longer stops on a collapsed
+step, so it no longer runs twice; the rerun at half the step stays for a run that does. `make
+adc_cal_trtol1` drops only the xtrtol line, so it now runs at trtol 1 with the deck's reltol 2e-4,
+not with the 1e-4 of the comparison in the section on xtrtol above.
+
+**trimmed at typ_1p20V_27C.** Its trim search does not read the adc_cal deck and gave the same
+decisions file byte for byte. The loaded step took 74,940 time points in place of 98,261, and trim
+code, the four codes, code_error_lsb (0.25), the model's four codes and model_agreement_lsb (0)
+stayed the same.
+
+**hold_moving (not taken).** At fast_1p32V_85C, where model_moving_agreement has the least margin:
+
+| Figure (limit) | Before | After | Share of the margin |
+|---|---|---|---|
+| hold_step_lsb (max 0.5) | 0.376035 | 0.378425 | 1.9% |
+| hold_ramp_lsb (max 0.25) | 0.173971 | 0.173664 | 0.4% |
+| sampler_gate_stress_v (max 1.6) | 1.53214 | 1.53391 | 2.6% |
+| model_moving_agreement_lsb (max 0.25) | 0.229879 | 0.230697 | 4.1% |
+| step_up_lsb, step_down_lsb (no limit) | 0.372097, 0.376035 | 0.371279, 0.378425 | |
+| time points | 79,739 | 64,934 | |
+
+In the clean-clone CI run of 2560f76 the run at slow_1p08V_m40C stopped on a collapsed step at
+3.65 us ("trouble with node vref", where the bench decouples vref with a kit capacitor), and
+hold_moving has no rerun, so its rows gave no value there. hold_moving keeps the header's options.
+
+**hold_droop at typ_1p20V_27C**, where the droop is largest: hold_droop_lsb (max 0.2) read 0.120738
+and 0.120994, 0.3% of its margin; sampler_offset_lsb (no limit) 0.0927837 and 0.0952497; 39,940
+and 31,887 time points.
+
+Not taken on comparator_decision, swap_test, dac_reload and the model's parameter decks: their share
+of the CPU is small, and swap_test_error (31.5 uV against 45 at fast_1p32V_85C, where the short
+trim search above moved the swap term by up to 1.1 uV) and model_moving_agreement, which the
+parameter decks feed, have little margin.
+
+## Largest step of core_ratio (taken)
+
+core_ratio, the bench of the drawn core's own configuration, ran `tran 0.1n` and so took a 0.1 ns
+step through its 6 us wait for the comparator bias. A 1 ns largest step, the same output step:
+
+| Corner | ratio_mid_pct (max 0.8, abs), before | after | Share of the margin | time points, before | after |
+|---|---|---|---|---|---|
+| typ_1p20V_27C | -0.0249187 | -0.0228751 | 0.26% | 65,299 | 7,011 |
+| slow_1p08V_m40C | -0.136392 | -0.135147 | 0.19% | 65,233 | 6,956 |
+| fast_1p32V_85C | 0.100837 | 0.101724 | 0.13% | 65,349 | 7,037 |
+
+conversion_weight_error_pct, which no row judges, read 0.026888, 0.0234198 and -0.00328951 before
+and 0.0230689, 0.0216903 and -0.00649099 after. The reference is grisar_analog's run in the
+clean-clone CI run of f696c0e, the second run `signoff sim signoff/grisar_analog.toml` on the clone
+above.
+
