@@ -154,8 +154,8 @@ around `.ci/run` with an empty HOME); the configurations beside grisar ended 47 
 ended at 101.8 minutes, and its two planted faults took the last 238 s. The aim of 30 minutes is not
 met, and signoff/pending (ci_run_time) says why: the 33 trim searches of a run (ratio_mismatch 24,
 grisar_schematic 6, trimmed 3) take about two thirds of the CPU minutes above and keep their solver
-options, because every looser option tried turned a split vote and with it a trim code (note on
-solver options). hold_moving starts after the benches of the locked rows, so its runs fall near the
+options: the looser tolerances tried turned a split vote and with it a trim code, and a larger step
+saves at most 5% of a search (note on solver options). hold_moving starts after the benches of the locked rows, so its runs fall near the
 end of a CI run. Since 79cafe8 it runs each side's core in its own deck beside the other, and its
 runs took 10.6 to 11.9 minutes, where the deck of both sides took 19.9 minutes at typ_1p20V_27C
 beside other runs (`signoff sim` of b6016c6).
