@@ -11,14 +11,14 @@ BENCH = Path(__file__).resolve().parent
 SAMPLER = BENCH.parent / "spice" / "sampler.spice"
 DECK_TIMEOUT = 4800   # s; one side took 10 to 11 minutes at each corner beside other runs on 2026-12-27
 MODEL_SOURCES = ["model/grisar_analog_model.sv", "model/moving_tb.sv"]
-CASES = {1: ("step_up_lsb", "step_down_lsb"), 2: ("ramp_30mv_up_lsb", "ramp_30mv_down_lsb"),
-         3: ("ramp_100mv_up_lsb", "ramp_100mv_down_lsb")}
-FIGURES = [name for pair in CASES.values() for name in pair] + ["hold_step_lsb", "hold_ramp_lsb",
-                                                                 "sampler_gate_stress_v", "sampler_drain_source_v"]
+CASE_NAMES = ("step", "ramp_30mv", "ramp_100mv")  # cases 1 to 3, the step first
+STRESS_FIGURES = ["sampler_gate_stress_v", "sampler_drain_source_v"]
+CASES = {number: (f"{name}_up_lsb", f"{name}_down_lsb") for number, name in enumerate(CASE_NAMES, 1)}
+FIGURES = [name for pair in CASES.values() for name in pair] + ["hold_step_lsb", "hold_ramp_lsb"] + STRESS_FIGURES
 # Each side's deck prints these; the low side's input moves up and the high side's down.
-SIDE_FIGURES = ["step_lsb", "ramp_30mv_lsb", "ramp_100mv_lsb", "sampler_gate_stress_v", "sampler_drain_source_v"]
-SIDES = {"low": {"SIDE_UP": "1", "SIDE_C2_REF": "low", "SIDE_C2_GND": "high", "direction": "up"},
-         "high": {"SIDE_UP": "0", "SIDE_C2_REF": "high", "SIDE_C2_GND": "low", "direction": "down"}}
+SIDE_FIGURES = [f"{name}_lsb" for name in CASE_NAMES] + STRESS_FIGURES
+SIDES = {"low": {"direction": "up", "levels": {"SIDE_UP": "1", "SIDE_C2_REF": "low", "SIDE_C2_GND": "high"}},
+         "high": {"direction": "down", "levels": {"SIDE_UP": "0", "SIDE_C2_REF": "high", "SIDE_C2_GND": "low"}}}
 
 
 def sampler_devices(path=SAMPLER):
@@ -69,7 +69,7 @@ def deck(header, netlist, side):
     text = model_parameters.deck_text(BENCH / "hold_moving.sp", header, netlist, mark_end=True)
     save, lets = stress_lines(*sampler_devices())
     places = {"* STRESS NODES": save, "* STRESS PAIRS": "\n".join(lets)}
-    places.update((marker, value) for marker, value in SIDES[side].items() if marker.startswith("SIDE_"))
+    places.update(SIDES[side]["levels"])
     for marker, value in places.items():
         if text.count(marker) != 1:
             raise RuntimeError(f"hold_moving.sp must hold {marker!r} once")
@@ -83,11 +83,12 @@ def combined(sides):
     circuit = {}
     for side, values in sides.items():
         direction = SIDES[side]["direction"]
-        for name in ("step", "ramp_30mv", "ramp_100mv"):
+        for name in CASE_NAMES:
             circuit[f"{name}_{direction}_lsb"] = values[f"{name}_lsb"]
-    circuit["hold_step_lsb"] = max(values["step_lsb"] for values in sides.values())
-    circuit["hold_ramp_lsb"] = max(values[name] for values in sides.values() for name in ("ramp_30mv_lsb", "ramp_100mv_lsb"))
-    for name in ("sampler_gate_stress_v", "sampler_drain_source_v"):
+    step, *ramps = CASE_NAMES
+    circuit["hold_step_lsb"] = max(values[f"{step}_lsb"] for values in sides.values())
+    circuit["hold_ramp_lsb"] = max(values[f"{name}_lsb"] for values in sides.values() for name in ramps)
+    for name in STRESS_FIGURES:
         circuit[name] = max(values[name] for values in sides.values())
     if sorted(circuit) != sorted(FIGURES):
         raise RuntimeError(f"the sides gave {sorted(circuit)}, not the bench's figures")
