@@ -10,11 +10,17 @@ import trim_search
 # A run that stops on a collapsed time step is run once more at half the step, and never more.
 STEPS = ("1n", "0.5n")
 
+# Calibration is done about 37.9 us in at every corner. Only convert_typ and power_analog judge the
+# conversions that follow it, at typ_1p20V_27C, and trimmed converts at every corner with the calibrated
+# code loaded, so at the other corners the run ends after calibration.
+CONVERTING_CORNERS = ("typ_1p20V_27C",)
+CALIBRATION_STOP = "38.5u"
 
-def run(folder, header, netlist, step):
+
+def run(folder, header, netlist, step, stop=None):
     """ngspice's log of the adc_cal deck at one time step, run in folder."""
     deck = folder / "adc_cal_run.sp"
-    deck.write_text(full_circuit.calibrating_deck(header, netlist, step))
+    deck.write_text(full_circuit.calibrating_deck(header, netlist, step, stop))
     log = folder / "adc_cal_run.log"
     with open(log, "w") as output:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdin=subprocess.DEVNULL,
@@ -25,31 +31,38 @@ def run(folder, header, netlist, step):
     return text
 
 
-def main():
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    supply = float(os.environ["SIGNOFF_VDD"])
-
+def calibrate(folder, header, netlist, supply, converting):
+    """Figures of the whole circuit's run in folder, and the count of reruns. Without converting the run
+    ends after calibration."""
+    stop = None if converting else CALIBRATION_STOP
     reruns = 0
-    text = run(folder, header, netlist, STEPS[0])
+    text = run(folder, header, netlist, STEPS[0], stop)
     found = trim_search.errors(text)
     if any("imestep too small" in line for line in found):
         (folder / "adc_cal_run.log").rename(folder / "adc_cal_first.log")
         (folder / "rerun.txt").write_text(f"rerun with a time step of {STEPS[1]} after: {found[0]}\n")
         reruns = 1
-        text = run(folder, header, netlist, STEPS[1])
+        text = run(folder, header, netlist, STEPS[1], stop)
         found = trim_search.errors(text)
     if found:
         raise RuntimeError(f"adc_cal: {found[0]}; see {folder / 'adc_cal_run.log'}")
+    return adc_cal_post.analyse(str(folder / "adc_cal.txt"), supply, conversions=converting), reruns
 
-    figures = adc_cal_post.analyse(str(folder / "adc_cal.txt"), supply)
+
+def main():
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    supply = float(os.environ["SIGNOFF_VDD"])
+    converting = os.environ["SIGNOFF_CORNER"] in CONVERTING_CORNERS
+
+    figures, reruns = calibrate(folder, header, netlist, supply, converting)
     for name, value in figures.items():
-        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+        print(adc_cal_post.figure_line(name, value))
     print(f"time_step_reruns = {reruns}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (OSError, ValueError, RuntimeError) as error:
+    except (OSError, ValueError, RuntimeError, KeyError) as error:
         sys.exit(f"adc_cal: {error}")

@@ -44,8 +44,9 @@ def switch_margins(record, supply, after):
     return figures
 
 
-def analyse(path, supply):
-    """Figures of a full-circuit run from its wrdata file; raises ValueError on a run that did not convert."""
+def analyse(path, supply, conversions=True):
+    """Figures of a full-circuit run from its wrdata file; raises ValueError on a run that did not
+    calibrate, or did not convert where conversions is true."""
     record = measure.read_wrdata(path, NAMES)
     time = record["time"]
 
@@ -58,6 +59,8 @@ def analyse(path, supply):
         "trim_code": measure.word(time, [record[name] for name in TRIM], done[0] + 50e-9, supply),
     }
     figures.update(switch_margins(record, supply, release[0]))
+    if not conversions:
+        return figures
 
     codes = measure.codes_at_valid(time, [record[name] for name in DATA], record["valid"], supply, after=done[0])
     if len(codes) != len(INPUTS_LSB):
@@ -75,6 +78,11 @@ def analyse(path, supply):
     return figures
 
 
+def figure_line(name, value):
+    """A figure as the benches print it: times and currents to four decimals, counts and codes whole."""
+    return f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}"
+
+
 def main():
     path = os.path.join(os.environ["SIGNOFF_DIR"], "adc_cal.txt")
     try:
@@ -82,7 +90,7 @@ def main():
     except (OSError, ValueError) as error:
         sys.exit(str(error))
     for name, value in figures.items():
-        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+        print(figure_line(name, value))
 
 
 if __name__ == "__main__":

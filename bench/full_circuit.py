@@ -37,11 +37,13 @@ def adc_cal_deck(header, netlist, edit, expected):
     return "\n".join(out) + "\n"
 
 
-def calibrating_deck(header, netlist, step="1n"):
-    """Text of the adc_cal deck as it stands, with step as tran's step and largest step."""
+def calibrating_deck(header, netlist, step="1n", stop=None):
+    """Text of the adc_cal deck as it stands, with step as tran's step and largest step, and with stop,
+    where given, as the end of the run in place of the end of the four conversions."""
     def edit(line):
         if line.startswith("tran 1n "):
-            return f"tran {step} " + line[len("tran 1n "):], "tran"
+            _, _, end, mode = line.split()
+            return f"tran {step} {stop or end} {mode}", "tran"
         return line, None
 
     return adc_cal_deck(header, netlist, edit, {"tran": 1, "cosim": 1})

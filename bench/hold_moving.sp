@@ -24,20 +24,25 @@ vhigh level_high 0 {vdd}
 vlsb lsb 0 {lsb}
 
 * CLOCKS
-* Each conversion tracks for 1 us from 0.1 us on, then holds for 9 us. The latch fires in the
-* second half of every hold cycle, and hold is read 5 ns before each rising latch edge.
-vsample sample_in 0 pulse(0 {vdd} 0.1u {edge} {edge} 1u 10u)
+* A settling conversion tracks for 1 us from 0.1 us on and holds for 2 us. The three conversions
+* of the cases then track for 1 us from 3.1, 13.1 and 23.1 us on and hold for 9 us each. The latch
+* fires in the second half of every hold cycle, and hold is read 5 ns before each rising latch edge.
+vsample sample_in 0 pwl(0 0 0.1u 0 {0.1u+edge} {vdd} 1.1u {vdd} {1.1u+edge} 0
++ 3.1u 0 {3.1u+edge} {vdd} 4.1u {vdd} {4.1u+edge} 0 13.1u 0 {13.1u+edge} {vdd} 14.1u {vdd} {14.1u+edge} 0
++ 23.1u 0 {23.1u+edge} {vdd} 24.1u {vdd} {24.1u+edge} 0)
 vlatch latch_clock 0 pulse(0 {vdd} 0.15u {edge} {edge} 49.6n 100n)
-vlatch_enable latch_enable 0 pulse({vdd} 0 0.11u {edge} {edge} 1u 10u)
+vlatch_enable latch_enable 0 pwl(0 {vdd} 0.11u {vdd} {0.11u+edge} 0 1.11u 0 {1.11u+edge} {vdd}
++ 3.11u {vdd} {3.11u+edge} 0 4.11u 0 {4.11u+edge} {vdd} 13.11u {vdd} {13.11u+edge} 0 14.11u 0 {14.11u+edge} {vdd}
++ 23.11u {vdd} {23.11u+edge} 0 24.11u 0 {24.11u+edge} {vdd})
 
 * INPUTS
-* Conversion 1 settles. Conversion 2 samples the end of the range and steps to the other end
-* 1 us after sampling, conversions 3 and 4 ramp towards mid scale across the hold by ramp_small and
-* ramp_large. The input is back at the end of the range 50 ns before each sampling.
-vin_source in 0 pwl(0 {start_level} 12.1u {start_level} 12.11u {start_level + direction*vref}
-+ 20.05u {start_level + direction*vref} 20.06u {start_level}
-+ 21.11u {start_level} 30.05u {start_level + direction*ramp_small} 30.06u {start_level}
-+ 31.11u {start_level} 40.05u {start_level + direction*ramp_large})
+* The first case samples the end of the range and steps to the other end 1 us after sampling, the
+* second and third ramp towards mid scale across the hold by ramp_small and ramp_large. The input is
+* back at the end of the range 50 ns before each sampling.
+vin_source in 0 pwl(0 {start_level} 5.1u {start_level} 5.11u {start_level + direction*vref}
++ 13.05u {start_level + direction*vref} 13.06u {start_level}
++ 14.11u {start_level} 23.05u {start_level + direction*ramp_small} 23.06u {start_level}
++ 24.11u {start_level} 33.05u {start_level + direction*ramp_large})
 rsource in vin 1k
 
 * DRIVERS
@@ -54,8 +59,8 @@ xcore vin vref hold dac c1 sample low low SIDE_C2_REF SIDE_C2_GND low low tie la
 + low low low low low low out vdd vss grisar_analog
 
 * The run starts with every node at zero, because the operating point does not converge; the
-* comparator bias settles within the first conversion.
-.tran 1n 40.1u uic
+* comparator bias settles within the settling conversion.
+.tran 1n 33.1u uic
 
 .control
 save hold lsb
@@ -65,7 +70,7 @@ meas tran lsb_level find v(lsb) at=1u
 
 * HOLD ERROR AT THE DECISIONS
 * Each case is read at its first decision and then at every later cycle of the same hold.
-compose case_start values 11.145e-6 21.145e-6 31.145e-6
+compose case_start values 4.145e-6 14.145e-6 24.145e-6
 let case = 0
 while case < 3
   let start = case_start[case]

@@ -486,11 +486,3 @@ def with_retry(header, netlist, folder, work, **options):
         with TrimBench(header, netlist, folder, time_step=TIME_STEP / 2, **options) as bench:
             return work(bench), 1
 
-
-def find_code(header, netlist, folder):
-    """The trim code that the sequencer's calibration finds on grisar_core with its two search results, and
-    the count of reruns.
-
-    The netlist must hold grisar_core's kit cells beside the four blocks, so a bench lists them in its cell.
-    """
-    return with_retry(header, netlist, folder, lambda bench: bench.search())

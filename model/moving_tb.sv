@@ -5,12 +5,13 @@ module moving_tb;
 
   // STIMULUS TIMING, ns
   localparam real PERIOD = 100.0;
+  localparam real SETTLING = 3000.0;         // the settling conversion before the three cases
   localparam real CONVERSION = 10000.0;
   localparam real SAMPLE_START = 100.0;
   localparam real SAMPLE_WIDTH = 1000.0;
   localparam real LATCH_LEAD = 60.0;         // the latch rests from this long before sampling
   localparam real LATCH_PAUSE = 1060.0;      // to this long after sampling starts
-  localparam real STOP = 40100.0;
+  localparam real STOP = 33100.0;
   localparam real RAMP_SMALL = 0.030;
   localparam real RAMP_LARGE = 0.100;
 
@@ -24,6 +25,7 @@ module moving_tb;
   logic clk = 1'b0;
   logic sample = 1'b0;
   logic latch = 1'b0;
+  logic settling = 1'b1;
 
   // Hold low with dac reset, hold high with C2 at vref.
   logic comp_low, comp_high;
@@ -45,10 +47,10 @@ module moving_tb;
   endfunction
 
   function automatic real offset_from_end(input real t);
-    if (t < 12100.0) return 0.0;
-    if (t < 20050.0) return vref_v;
-    if (t < 30050.0) return ramp(t, 21110.0, 30050.0, RAMP_SMALL);
-    if (t < 40050.0) return ramp(t, 31110.0, 40050.0, RAMP_LARGE);
+    if (t < 5100.0) return 0.0;
+    if (t < 13050.0) return vref_v;
+    if (t < 23050.0) return ramp(t, 14110.0, 23050.0, RAMP_SMALL);
+    if (t < 33050.0) return ramp(t, 24110.0, 33050.0, RAMP_LARGE);
     return RAMP_LARGE;
   endfunction
 
@@ -86,7 +88,8 @@ module moving_tb;
       sample = 1'b0;
       #(LATCH_PAUSE - SAMPLE_WIDTH);
       latch = 1'b1;
-      #(CONVERSION - LATCH_PAUSE - LATCH_LEAD);
+      #((settling ? SETTLING : CONVERSION) - LATCH_PAUSE - LATCH_LEAD);
+      settling = 1'b0;
     end
   end
 
@@ -96,7 +99,7 @@ module moving_tb;
   always @(posedge low_core.latch_on) begin
     integer index;
     #0.001;
-    index = int'($floor(($realtime - SAMPLE_START) / CONVERSION));
+    index = $realtime < SETTLING ? 0 : int'($floor(($realtime - SETTLING - SAMPLE_START) / CONVERSION)) + 1;
     if (index != conversion) begin
       if (conversion >= 1 && conversion <= 3) begin
         $fdisplay(handle, "case %0d %.9e %.9e", conversion, worst_low / lsb, worst_high / lsb);

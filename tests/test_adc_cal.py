@@ -8,26 +8,51 @@ FIGURES = {"cal_cycles": 376, "code_error_lsb": 0.25}
 
 
 @pytest.fixture
-def bench(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    monkeypatch.setattr(adc_cal.adc_cal_post, "analyse", lambda path, supply: dict(FIGURES))
-    steps = []
+def bench(signoff_env, monkeypatch):
+    analysed = []
+
+    def analyse(path, supply, conversions=True):
+        analysed.append(conversions)
+        return dict(FIGURES)
+    monkeypatch.setattr(adc_cal.adc_cal_post, "analyse", analyse)
+    steps, stops = [], []
 
     def fake_runs(logs):
-        def run(folder, header, netlist, step):
+        def run(folder, header, netlist, step, stop=None):
             steps.append(step)
+            stops.append(stop)
             (folder / "adc_cal_run.log").write_text(logs[len(steps) - 1])
             return logs[len(steps) - 1]
         monkeypatch.setattr(adc_cal, "run", run)
+    fake_runs.stops, fake_runs.analysed = stops, analysed
     return steps, fake_runs
 
 
 def test_the_deck_takes_the_step():
     deck = full_circuit.calibrating_deck("/header.spice", "/cells.spice", "0.5n")
     assert [line for line in deck.splitlines() if line.startswith("tran ")] == ["tran 0.5n 78.0u uic"]
+
+
+def test_the_deck_takes_the_stop():
+    deck = full_circuit.calibrating_deck("/header.spice", "/cells.spice", "1n", "38.5u")
+    assert [line for line in deck.splitlines() if line.startswith("tran ")] == ["tran 1n 38.5u uic"]
+
+
+def test_typical_converts_after_calibration(bench):
+    steps, fake_runs = bench
+    fake_runs(["ok\n"])
+    adc_cal.main()
+    assert fake_runs.stops == [None]
+    assert fake_runs.analysed == [True]
+
+
+def test_other_corners_stop_after_calibration(bench, monkeypatch):
+    steps, fake_runs = bench
+    monkeypatch.setenv("SIGNOFF_CORNER", "slow_1p08V_m40C")
+    fake_runs([COLLAPSE, "ok\n"])
+    adc_cal.main()
+    assert fake_runs.stops == [adc_cal.CALIBRATION_STOP] * 2
+    assert fake_runs.analysed == [False]
 
 
 def test_a_clean_run_is_not_rerun(bench, capsys):

@@ -53,3 +53,36 @@ def test_copy_pulse_is_counted():
 def test_missing_edges_fail():
     with pytest.raises(ValueError):
         adc_cal_post.switch_margins(record(**dict(PASS, copy=[])), SUPPLY, 0.0)
+
+
+def wrdata_file(path, table):
+    """table written as ngspice's wrdata writes the names of adc_cal_post.NAMES."""
+    columns = [np.stack([table["time"], table[name]]) for name in adc_cal_post.NAMES]
+    np.savetxt(path, np.concatenate(columns).T)
+    return str(path)
+
+
+def calibration_only(tmp_path):
+    """A run that is released from reset at 120 ns and ends calibration at 650 ns, with no conversion."""
+    table = record(**PASS)
+    time = table["time"]
+    for name in adc_cal_post.NAMES:
+        table.setdefault(name, np.zeros_like(time))
+    table["clk"] = SUPPLY * ((time % 100e-9) < 50e-9)
+    table["rst_n"] = square(time, [(120e-9, 1)])
+    table["cal_done"] = square(time, [(650e-9, 1)])
+    table["trim5"] = table["trim0"] = np.full_like(time, SUPPLY)
+    return wrdata_file(tmp_path / "adc_cal.txt", table)
+
+
+def test_a_calibration_alone_gives_its_figures(tmp_path):
+    figures = adc_cal_post.analyse(calibration_only(tmp_path), SUPPLY, conversions=False)
+    assert figures["cal_cycles"] == 5
+    assert figures["trim_code"] == 33
+    assert figures["precharge_to_share_ns"] == pytest.approx(0.5, abs=0.02)
+    assert "code_error_lsb" not in figures
+
+
+def test_a_run_without_conversions_fails_where_they_are_expected(tmp_path):
+    with pytest.raises(ValueError):
+        adc_cal_post.analyse(calibration_only(tmp_path), SUPPLY)
