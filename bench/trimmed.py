@@ -8,8 +8,9 @@ import full_circuit
 import model_parameters
 import model_sim
 
-# Switch margins of the four conversions, which adc_cal runs at typ_1p20V_27C alone
-SWITCH_FIGURES = ["precharge_to_share_ns", "copy_to_share_ns", "share_to_precharge_ns", "copy_pulses"]
+# Switch margins and supply currents of the four conversions, which adc_cal runs at typ_1p20V_27C alone
+CONVERSION_FIGURES = ["precharge_to_share_ns", "copy_to_share_ns", "share_to_precharge_ns", "copy_pulses",
+                      "vdd_current_ua", "vref_current_ua", "supply_current_ua"]
 
 
 def main():
@@ -49,7 +50,7 @@ def main():
     for number in range(1, 5):
         print(f"code_{number} = {figures[f'code_{number}']}")
     print(f"code_error_lsb = {figures['code_error_lsb']:.4f}")
-    for name in SWITCH_FIGURES:
+    for name in CONVERSION_FIGURES:
         print(adc_cal_post.figure_line(name, figures[name]))
     for number, model_code in enumerate(model_codes, 1):
         print(f"model_code_{number} = {model_code}")

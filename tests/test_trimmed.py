@@ -2,8 +2,8 @@ import pytest
 
 import trimmed
 
-MARGINS = {"precharge_to_share_ns": 0.5523, "copy_to_share_ns": 50.4532, "share_to_precharge_ns": 49.3778,
-           "copy_pulses": 0}
+CONVERSIONS = {"precharge_to_share_ns": 0.5523, "copy_to_share_ns": 50.4532, "share_to_precharge_ns": 49.3778,
+               "copy_pulses": 0, "vdd_current_ua": 31.2, "vref_current_ua": 1.0, "supply_current_ua": 32.2}
 
 
 @pytest.fixture
@@ -17,7 +17,7 @@ def bench(signoff_env, monkeypatch):
     def convert_loaded(code, header, netlist, folder, supply):
         calls["loaded"] = code
         return {"trim_code": calls.get("pins", code), "code_1": 12, "code_2": 127, "code_3": 243, "code_4": 128,
-                "code_error_lsb": 0.25, **MARGINS}
+                "code_error_lsb": 0.25, **CONVERSIONS}
 
     def run(binary, parameter_file, folder, name, inputs, noise, trim_code):
         calls["model"] = (noise, trim_code)
@@ -39,6 +39,7 @@ def test_the_calibrated_code_is_loaded_and_given_to_the_model(bench, capsys, tmp
     assert "trim_code = 33" in out and "time_step_reruns = 1" in out
     assert "model_agreement_lsb = 1" in out
     assert "precharge_to_share_ns = 0.5523" in out and "copy_pulses = 0" in out
+    assert "supply_current_ua = 32.2000" in out
 
 
 def test_pins_that_read_another_code_fail(bench):
