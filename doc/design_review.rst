@@ -173,7 +173,7 @@ terms.
        by about 0.6 LSB at fast_1p32V_85C (estimate), against 0.2 LSB.
      - The tie sits between the dac-side device and the middle device, so hold always sees two off
        devices in series to vin.
-     - hold_droop prints the droop with vin ramping by 30 mV and 100 mV across one hold.
+     - hold_moving ramps vin by 30 mV and 100 mV across one hold (row hold_ramp).
    * - D3
      - low
      - A vin that differs between the two searches (a multiplexed sensor input) leaves a different
@@ -189,7 +189,8 @@ window at slow_1p08V_m40C, in the cancellation of the injection when copy and sh
 still input in the leakage onto hold, or in the reset. It did not check the rising-edge margin
 between the flip-flop's clock-to-output delay and the nor2b gate, the hold time of the share
 flip-flop against the sequencer's outputs, the sampler's own off switch, noise or power. The first
-of these is measured by adc_cal at every corner (row precharge_to_share).
+of these is measured at every corner by adc_cal over calibration and by trimmed over four
+conversions (rows margin_precharge_to_share and margin_precharge_to_share_loaded).
 
 Review of the first circuit
 ---------------------------
@@ -254,7 +255,8 @@ each finding with what was done about it.
      - Share is registered on a kit flip-flop at the rising edge and delayed by a kit delay cell,
        copy on a kit flip-flop at the falling edge. The precharges and latch stay gated by the clock.
      - adc_cal rows margin_precharge_to_share, margin_copy_to_share and margin_share_to_precharge
-       at every corner.
+       at every corner (calibration, and the conversions after it at typical), and trimmed's rows
+       of the same names with _loaded over four conversions at every corner.
    * - C6
      - moderate
      - Some mismatch draws at slow_1p08V_m40C stopped on a collapsed time step at vref.
@@ -274,7 +276,8 @@ each finding with what was done about it.
        was 1.50 V at fast_1p32V_85C against the kit's 1.6 V.
      - The README says when the pins are sampled and that a tie of the two searches rounds up. The
        sampler's comment and wire loads were corrected.
-     - hold_droop prints sampler_gate_max_v, and the crossings run it.
+     - hold_moving prints sampler_gate_stress over its whole run (row sampler_gate_stress), and
+       the crossings run it.
    * - C9
      - moderate
      - The trim search rebuilt the sequencer's schedule in Python with no test against the RTL.
@@ -287,7 +290,8 @@ each finding with what was done about it.
        rising edge that ended a copy share, and opened together with share.
      - Copy comes from a falling-edge kit flip-flop with no clock gate. The trim search drives
        grisar_core itself, so it sees the same cells.
-     - adc_cal row copy_pulses (none) and margin_copy_to_share at every corner.
+     - adc_cal rows copy_pulses (none) and margin_copy_to_share at every corner, and trimmed's
+       copy_pulses_loaded and margin_copy_to_share_loaded over four conversions at every corner.
    * - C11
      - serious
      - grisar_core holds kit cells beside the four blocks, so a drawn core of the blocks alone
@@ -326,7 +330,7 @@ yet rows. D11 came later, from a run of the calibration on the schematics.
        below vss and the note on the moving input.
      - hold_moving at every corner: rows hold_step (0.5 LSB), hold_ramp (0.25 LSB) and
        sampler_gate_stress (1.6 V), and the same bench at the four crossings (``make crossings``).
-       In the clean-clone CI run of 79cafe8 hold_step read at most 0.376 LSB, hold_ramp 0.167 LSB
+       In the clean-clone CI run of 564d970 hold_step read at most 0.374 LSB, hold_ramp 0.167 LSB
        and the gate 1.540 V, all at fast_1p32V_85C; at the crossings (6f68875, outside CI, with
        both sides of the bench in one deck) at most 0.484 LSB, 0.193 LSB and 1.592 V.
    * - D2
@@ -336,8 +340,8 @@ yet rows. D11 came later, from a run of the calibration on the schematics.
        comparator, and dac still held the previous conversion's last trial when hold sampled.
      - The comparator draws a vss track between the two tracks (0.069 fF left), and the sequencer
        resets C2 in sampling cycles 2 to 10, so dac is at vss whenever hold samples.
-     - hold_dac_coupling at every corner (row hold_dac_coupling, 0.05%); adc_cal converts inputs
-       that each follow one more than 100 LSB away. In the clean-clone CI run of 6f68875
+     - hold_dac_coupling at every corner (row hold_dac_coupling, 0.05%); adc_cal at typical and
+       trimmed at every corner convert inputs that each follow one more than 100 LSB away. In the clean-clone CI run of 6f68875
        hold_dac_coupling read at most 0.035% (fast_1p32V_85C), and adc_cal coded all four inputs
        within 0.25 LSB at every corner.
    * - D5
@@ -349,7 +353,7 @@ yet rows. D11 came later, from a run of the calibration on the schematics.
        the bench's corner. The leakage onto dac by voltage is left to finding D3.
      - hold_moving runs the moving cases on the model beside the transistors (row
        model_moving_agreement, 0.25 LSB); model_agreement on the four inputs. In the clean-clone CI
-       run of 79cafe8 model_moving_agreement read at most 0.237 LSB (fast_1p32V_85C) and model_agreement 0 LSB at every
+       run of 564d970 model_moving_agreement read at most 0.237 LSB (fast_1p32V_85C) and model_agreement 0 LSB at every
        corner; at the crossing cross_ff_85C_1p08V the model missed by 0.383 LSB (signoff/pending,
        crossing_model_moving).
    * - D9
@@ -368,8 +372,12 @@ yet rows. D11 came later, from a run of the calibration on the schematics.
        to four at a time, with every figure unchanged; hold_moving stopped on a collapsed step at
        slow_1p08V_m40C with those options and keeps the header's, and whole trim searches at
        typ_1p20V_27C with them turned a split vote. 79cafe8 runs hold_moving's two sides in
-       separate decks side by side. The clean-clone CI run of 79cafe8 took 101.8 minutes and 785
-       CPU minutes.
+       separate decks side by side; its clean-clone CI run took 101.8 minutes and 785 CPU minutes,
+       and CI's own run stopped at 120. 7f46dda ends adc_cal after calibration at slow and fast,
+       where no row judges its conversions, gives trimmed the whole circuit's calibration in place
+       of its trim search (the same trim codes and figures at every corner), and shortens the
+       settling conversions of hold_droop and hold_moving to 2 us of hold. The clean-clone CI run
+       of 564d970 took 73.0 minutes and 569 CPU minutes.
      - The note on solver options (every side-by-side), ``make adc_cal_trtol1``, and the README's run
        times from the clean-clone CI run.
    * - D10
@@ -462,7 +470,8 @@ changes no port and no switch timing, was redrawn and simulated while the review
        conversion's neg shallower.
      - Covered by H2: neg is clamped to vss until tie rises after calibration, and the first
        sampling starts the pump from there.
-     - adc_cal at every corner (its first conversion follows calibration).
+     - trimmed at every corner, whose first conversion follows the rise of tie after the wait with
+       the code loaded, and adc_cal at typical, whose first conversion follows calibration.
    * - H7
      - low
      - The plan's text called only the sampler's pull-down path an n+ diffusion on neg, and the

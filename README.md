@@ -28,13 +28,17 @@ A conversion takes 100 cycles of the 10 MHz clock, and the input range is 0 to v
 Every block and the analog core are drawn, and every bench but grisar_schematic's simulates their
 extracted netlists (capacitance only); the kit cells of grisar_core stay schematic, which is why signoff
 labels the full-circuit rows "on the schematic". Every figure below is from the clean-clone `.ci/run`
-of commit 79cafe8 (101.8 minutes wall, 785 CPU minutes on 8 cores, `time` around `.ci/run` with an
+of commit 564d970 (73.0 minutes wall, 569 CPU minutes on 8 cores, `time` around `.ci/run` with an
 empty HOME).
-comparator, grisar_analog, sampler, serial_dac and trim_array ended SIGNOFF PASS, with the planted faults of
-comparator and serial_dac caught, and grisar ended SIGNOFF OPEN with only its pending row model_ratio_three_sigma failing (40 of 41 rows met, both planted faults caught, goal met). The full-circuit calibrations (adc_cal) ended on trim
-codes 32, 34 and 31 at typ, slow and fast, each in one transient at the 1 ns step (time_step_reruns = 0). The
-model, logic and flow rows are in the second table, and the datasheet (doc/datasheet.md) gives the
-figures by corner from the same run.
+comparator, grisar_analog, grisar_schematic, sampler, serial_dac and trim_array ended SIGNOFF PASS, with
+the planted faults of comparator and serial_dac caught, and grisar ended SIGNOFF OPEN with only its
+pending row model_ratio_three_sigma failing (44 of 45 rows met, both planted faults caught, goal met).
+The whole circuit's calibrations, adc_cal's and trimmed's, ended on trim codes 32, 34 and 31 at typ,
+slow and fast, each in one transient at the 1 ns step (time_step_reruns = 0). adc_cal converts after
+calibration at typ_1p20V_27C alone, where convert_typ and power_analog judge it, and trimmed converts
+the same four inputs at every corner with the calibrated code loaded. The model, logic and flow rows
+are in the second table, and the datasheet (doc/datasheet.md) gives the figures by corner from the
+same run.
 
 | Row | Limit | Worst | Where | From | Status |
 |---|---|---|---|---|---|
@@ -50,16 +54,16 @@ figures by corner from the same run.
 | comparator_bias_settle (comparator configuration) | 1.6 us | 1.22 us (0.95 at fast) | slow_1p08V_m40C | extracted comparator | met |
 | dac_capacitance (review R5) | 1 fF | 0.67 fF (0.49 at slow) | fast_1p32V_85C | extracted comparator | met |
 | hold_droop, still input (review R4) | 0.2 LSB | 0.121 LSB (0.044 at the best corner) | typ_1p20V_27C | extracted blocks | met |
-| hold_step, full-scale step 1 us after sampling (review D1) | 0.5 LSB | 0.376 LSB (0.285 typ, 0.247 slow) | fast_1p32V_85C | extracted core | met |
+| hold_step, full-scale step 1 us after sampling (review D1) | 0.5 LSB | 0.374 LSB (0.285 typ, 0.248 slow) | fast_1p32V_85C | extracted core | met |
 | hold_ramp, ramps of 30 and 100 mV (review D1) | 0.25 LSB | 0.167 LSB (0.110 typ, 0.113 slow) | fast_1p32V_85C | extracted core | met |
 | sampler_gate_stress | 1.6 V | 1.540 V (1.470 typ, 1.394 slow) | fast_1p32V_85C | extracted core | met |
 | hold_dac_coupling (review D2) | 0.05% | 0.035% (0.023 at the best corner) | fast_1p32V_85C | extracted core | met |
 | reload_injection (review R2) | 0.2 LSB | 0.119 LSB | typ_1p20V_27C | extracted blocks | met |
 | dac_settling (review R9) | 0.125 LSB | 0.0060 LSB | slow_1p08V_m40C | extracted blocks | met |
-| margin_precharge_to_share | 0.2 ns | 0.45 ns (0.78 at the best corner) | fast_1p32V_85C | extracted core | met |
-| margin_copy_to_share | 45 ns | 50.40 ns | fast_1p32V_85C | extracted core | met |
-| margin_share_to_precharge | 45 ns | 49.15 ns | slow_1p08V_m40C | extracted core | met |
-| copy_pulses | 0 | 0 | every corner | extracted core | met |
+| margin_precharge_to_share, calibration (adc_cal) and conversions (adc_cal at typ, trimmed with _loaded) | 0.2 ns | 0.45 ns (0.78 at the best corner) | fast_1p32V_85C | extracted core | met |
+| margin_copy_to_share, the same runs | 45 ns | 50.40 ns | fast_1p32V_85C | extracted core | met |
+| margin_share_to_precharge, the same runs | 45 ns | 49.15 ns | slow_1p08V_m40C | extracted core | met |
+| copy_pulses, the same runs | 0 | 0 | every corner | extracted core | met |
 | core_ratio_mid (grisar_analog configuration) | 0.8% | 0.14% (0.02% at typ) | slow_1p08V_m40C | extracted core | met |
 | sampler_tracking, serial_dac_ratio_mid, trim_span_pct (their own configurations) | 0.125 LSB, 0.8%, at least 5.6% | 0.0056 LSB, 0.30%, 5.87% | fast, slow, fast | extracted blocks | met |
 | ratio_trimmed_schematic, 2 mismatch samples a corner (grisar_schematic configuration, see below) | 0.15% | 0.068% (0.018% to 0.068%, 0.047% to 0.101% before trim) | slow_1p08V_m40C sample 2 | schematics with estimated wire loads | met |
@@ -76,7 +80,7 @@ first):
 | model_ratio_three_sigma, 200 noise draws (reviews R6, S3) | 0.15% | 0.267% at fast (0.160 typ, 0.167 slow); worst single draw 0.134% | model | missed, in pending |
 | model_conversion_offset, 8 mismatch samples (review R8, stretch) | none | 0.76 LSB | model | reported |
 | model_agreement, model against the transistors | 1 LSB | 0 LSB at every corner | model and extracted core | met |
-| model_moving_agreement, moving-input cases (review D5) | 0.25 LSB | 0.237 LSB at fast (0.109 typ, 0.081 slow) | model and extracted core | met |
+| model_moving_agreement, moving-input cases (review D5) | 0.25 LSB | 0.237 LSB at fast (0.109 typ, 0.082 slow) | model and extracted core | met |
 | logic_failures | 0 | 0 (3 listed misses, see pending) | RTL and model | met |
 | logic_reset_unknowns | 0 | 0 | RTL | met |
 | flow_route_violations | 0 | 0 | routed sequencer | met |
@@ -125,40 +129,45 @@ Two commands set up and run everything on a fresh machine:
 | `make ratio_neighbours` | runs ratio_mismatch's trim search for every mismatch sample and prints the trimmed ratio at the codes either side of the found one as well, outside CI |
 | `make adc_cal_trtol1` | runs adc_cal at typ_1p20V_27C with the trtol of 1 that ngspice imposes on XSPICE decks, for the side-by-side with the deck's xtrtol=14 (see the note on solver options) |
 
-Run times on the extracted design, from the folders of the clean-clone CI run of commit 79cafe8
+Run times on the extracted design, from the folders of the clean-clone CI run of commit 564d970
 (minutes from a run's first file to its last; bench/run_times.py prints the table from a run folder).
 The CPU minutes column counts one core a run (two for the flow), so it leaves out the parameter decks
 that model, trimmed and hold_moving run beside their own simulations, and hold_moving's second side.
-The machine ran nothing else; its load was 8 to 13 on 8 cores. A bench's minutes in signoff/grisar.toml, its time-out, are at least twice its longest run on
-a quiet machine, and for the trim searches twice a search that stops near its end and runs again at
-half the step:
+The machine ran nothing else; its load was 8 to 12 on 8 cores. A bench's minutes in
+signoff/grisar.toml, its time-out, are at least twice its longest run on a quiet machine, and for the
+trim searches twice a search that stops near its end and runs again at half the step:
 
 | Bench | Runs | Minutes a run | CPU minutes | Time-out minutes |
 |---|---|---|---|---|
-| ratio_mismatch | 24 | 14.8 to 35.7 (slow_1p08V_m40C sample 1, run twice) | 449.9 | 100 |
-| trimmed, with the model half | 3 | 32.0 to 39.5 | 105.1 | 130 |
-| adc_cal | 3 | 28.7 to 28.8 | 86.2 | 100 |
-| hold_moving, two sides side by side | 3 | 10.6 to 11.9 | 33.9 | 90 |
-| hold_droop | 3 | 9.1 to 11.6 | 30.3 | 45 |
-| comparator_decision | 3 | 4.3 to 4.7 | 13.5 | 30 |
-| model, parameters and model runs | 3 | 3.8 to 4.3 | 12.0 | 30 |
-| swap_test | 3 | 3.4 to 3.8 | 10.6 | 20 |
-| flow | 1 | 5.3 on two threads | 10.5 | 40 |
-| dac_reload | 2 | 3.4 to 3.6 | 7.0 | 30 |
-| hold_dac_coupling, dac_reload_known, comparator_cap, comparator_noise, comparator_known, logic, kit_rules | 17 | under 1.5 each | 6.6 | 30 |
-| all benches of grisar | 65 | | 765.6 | |
+| ratio_mismatch | 24 | 10.9 to 27.0 (slow_1p08V_m40C sample 1, run twice) | 348.3 | 100 |
+| trimmed, calibration and conversions, with the model half | 3 | 25.5 to 26.6 | 77.8 | 130 |
+| adc_cal, calibration and conversions at typ, calibration alone at slow and fast | 3 | 13.0 to 24.6 | 50.9 | 100 |
+| hold_moving, two sides side by side | 3 | 7.1 to 8.0 | 23.0 | 90 |
+| hold_droop | 3 | 3.8 to 5.1 | 13.8 | 45 |
+| flow | 1 | 5.5 on two threads | 11.0 | 40 |
+| model, parameters and model runs | 3 | 2.9 to 3.6 | 10.1 | 30 |
+| comparator_decision | 3 | 3.2 to 3.3 | 9.7 | 30 |
+| swap_test | 3 | 2.1 | 6.3 | 20 |
+| dac_reload | 2 | 1.9 to 2.0 | 4.0 | 30 |
+| hold_dac_coupling, dac_reload_known, comparator_cap, comparator_noise, comparator_known, logic, kit_rules | 17 | under 1 each | 4.1 | 30 |
+| all benches of grisar | 65 | | 558.9 | |
 
-grisar_schematic's six calibrations took 12.4 to 14.5 minutes each on the two cores beside grisar
-(82.0 CPU minutes). The CI run took 101.8 minutes of wall time and 785 CPU minutes on 8 cores (`time`
-around `.ci/run` with an empty HOME); the configurations beside grisar ended 47 minutes in, grisar
-ended at 101.8 minutes, and its two planted faults took the last 238 s. The aim of 30 minutes is not
-met, and signoff/pending (ci_run_time) says why: the 33 trim searches of a run (ratio_mismatch 24,
-grisar_schematic 6, trimmed 3) take about two thirds of the CPU minutes above and keep their solver
-options: the looser tolerances tried turned a split vote and with it a trim code, and a larger step
-saves at most 5% of a search (note on solver options). hold_moving starts after the benches of the locked rows, so its runs fall near the
-end of a CI run. Since 79cafe8 it runs each side's core in its own deck beside the other, and its
-runs took 10.6 to 11.9 minutes, where the deck of both sides took 19.9 minutes at typ_1p20V_27C
-beside other runs (`signoff sim` of b6016c6).
+grisar_schematic's six calibrations took 11.6 to 12.1 minutes each on the two cores beside grisar
+(71.0 CPU minutes). The CI run took 73.0 minutes of wall time and 569 CPU minutes on 8 cores (`time`
+around `.ci/run` with an empty HOME); the configurations beside grisar ended 41 minutes in, grisar
+ended at 73.0 minutes, and its two planted faults took the last 154 s. The machine's speed varies from
+run to run: the clean-clone CI run of 7f46dda, with the same benches and the same figures, took 97.9
+minutes and 766 CPU minutes, and its ratio_mismatch 474.8 CPU minutes in place of 348.3.
+
+The aim of 30 minutes is not met, and signoff/pending (ci_run_time) says why: the 30 trim searches of
+a run (ratio_mismatch 24, grisar_schematic 6) take about three quarters of the CPU minutes above and
+keep their solver options: the looser tolerances tried turned a split vote and with it a trim code,
+and a larger step saves at most 5% of a search (note on solver options). The rest is kept short.
+adc_cal converts after calibration at typ_1p20V_27C alone, where its conversions are judged, and
+trimmed converts at every corner with the code of the whole circuit's own calibration loaded, which
+costs less than the trim search that it replaced and gave the same codes (note on solver options).
+The settling conversions of hold_droop and hold_moving hold for 2 us, and hold_moving runs each
+side's core in its own deck beside the other.
 
 ## Blocks
 

@@ -42,7 +42,7 @@ comparator offset cancels in the trim. A conversion takes 100 cycles of the 10 M
 Conversions follow each other every 100 cycles once cal_done is high. The input must settle within
 the sample window, through the source impedance, onto the 1 pF hold capacitor (the benches drive vin
 through 1 kOhm). After the window vin may move: a full-scale step 1 us after sampling moves the held
-input by at most 0.38 LSB, and a ramp of up to 100 mV across the conversion by at most 0.17 LSB (see
+input by at most 0.37 LSB, and a ramp of up to 100 mV across the conversion by at most 0.17 LSB (see
 the table below). Because dac is reset while hold samples, a code does not depend on the input
 before it.
 
@@ -56,7 +56,7 @@ cal_done is high, kept outside, and loaded at a later power-up with trim_load hi
 Every figure below names its source. "Extracted" means the four analog blocks and their wiring as
 drawn and extracted (capacitance only), with the kit cells of the driver level as transistors from the
 kit's netlists. "Model" means the real-number model with its parameters simulated on that extraction at
-the same corner. Every figure is from the clean-clone CI run of 79cafe8, in which every configuration
+the same corner. Every figure is from the clean-clone CI run of 564d970, in which every configuration
 ended SIGNOFF PASS except grisar, which ended SIGNOFF OPEN on its pending rows.
 
 | Parameter | typ_1p20V_27C | slow_1p08V_m40C | fast_1p32V_85C | Limit | Source |
@@ -64,7 +64,7 @@ ended SIGNOFF PASS except grisar, which ended SIGNOFF OPEN on its pending rows.
 | largest code error at 12.25, 127.75, 243.75, 128.25 LSB, after calibration | 0.25 LSB | 0.25 LSB | 0.25 LSB | 1 LSB at typ | extracted |
 | the same with the trim code loaded | 0.25 LSB | 0.25 LSB | 0.25 LSB | 1.5 LSB | extracted |
 | calibration cycles from reset release | 376 | 376 | 376 | 400 | extracted |
-| analog supply and reference current while converting | 32.2 uA | 23.9 uA | 42.0 uA | 80 uA with the logic, at typ | extracted |
+| analog supply and reference current while converting (after calibration at typ, with the code loaded at slow and fast) | 32.2 uA | 23.9 uA | 42.0 uA | 80 uA with the logic, at typ | extracted |
 | logic current at 10 MHz | 47.0 uA | | | | routed netlist, typical Liberty |
 | model against transistors at the four inputs, trim code loaded | 0 LSB | 0 LSB | 0 LSB | 1 LSB | model and extracted |
 | trimmed ratio error, 8 mismatch samples, worst | 0.070% | 0.059% | 0.111% | 0.15% | extracted |
@@ -79,7 +79,7 @@ ended SIGNOFF PASS except grisar, which ended SIGNOFF OPEN on its pending rows.
 | comparator input noise, estimated from .noise | 128 uV | 108 uV | 145 uV | 300 uV | extracted |
 | comparator decision time, latest | 2.02 ns | 3.50 ns | 1.50 ns | 5 ns | extracted |
 | hold droop over one conversion, still input | 0.121 LSB | 0.099 LSB | 0.044 LSB | 0.2 LSB | extracted |
-| hold error after a full-scale step of vin 1 us after sampling | 0.29 LSB | 0.25 LSB | 0.38 LSB | 0.5 LSB | extracted |
+| hold error after a full-scale step of vin 1 us after sampling | 0.29 LSB | 0.25 LSB | 0.37 LSB | 0.5 LSB | extracted |
 | hold error for ramps of 30 and 100 mV across the conversion | 0.11 LSB | 0.11 LSB | 0.17 LSB | 0.25 LSB | extracted |
 | share of a dac move that reaches a floating hold | 0.026% | 0.023% | 0.035% | 0.05% | extracted |
 | highest gate voltage of a sampler device against its other terminals | 1.47 V | 1.39 V | 1.54 V | 1.6 V (kit) | extracted |
@@ -92,7 +92,7 @@ smallest error a correct conversion can show there.
 
 The conversion does not correct the comparator offset. The table gives it over eight fixed-seed
 mismatch samples of the extracted comparator, from a DC sweep with the latch linearised (clean-clone
-CI run of 79cafe8). Its figures are the spread of these eight samples, not a figure for the
+CI run of 564d970). Its figures are the spread of these eight samples, not a figure for the
 population. A standard deviation taken from eight samples is uncertain by about a quarter of itself
 (1/sqrt(2 x 7)), so three times the standard deviation below can understate the offset to budget for.
 

@@ -91,17 +91,25 @@ The largest moves are the ramps at slow and fast, 0.007 to 0.010 LSB lower witho
 and the agreement at fast_1p32V_85C, 0.007 LSB closer to its limit, because the transistors' step up
 fell by 0.007 LSB, to 0.365 LSB, while the model's stayed at 0.602 LSB; the model's runs do not change.
 
+The first conversion of each deck only lets the comparator bias settle from zero. It held for 9 us
+up to 79cafe8 and holds for 2 us since 7f46dda, so each side's run ends at 33.1 us in place of
+40.1 us; the model's testbench follows the same timing and gives the same case figures. Between the
+clean-clone CI runs of 79cafe8 and 564d970 no row moved by more than 0.0016 LSB or 0.0004 V: at
+fast_1p32V_85C, where model_moving_agreement has the least margin, hold_step went from 0.375751 to
+0.374215 LSB, hold_ramp from 0.167081 to 0.166963 LSB and model_moving_agreement from 0.236828 to
+0.236781 LSB.
+
 ## Figures of the CI run
 
-In the clean-clone CI run of 79cafe8 the rows read, at typ_1p20V_27C, slow_1p08V_m40C and
+In the clean-clone CI run of 564d970 the rows read, at typ_1p20V_27C, slow_1p08V_m40C and
 fast_1p32V_85C:
 
 | Row | Limit | typ | slow | fast |
 |---|---|---|---|---|
-| hold_step | 0.5 LSB | 0.285 | 0.247 | 0.376 |
+| hold_step | 0.5 LSB | 0.285 | 0.248 | 0.374 |
 | hold_ramp | 0.25 LSB | 0.110 | 0.113 | 0.167 |
 | sampler_gate_stress | 1.6 V | 1.470 | 1.394 | 1.540 |
-| model_moving_agreement | 0.25 LSB | 0.109 | 0.081 | 0.237 |
+| model_moving_agreement | 0.25 LSB | 0.109 | 0.082 | 0.237 |
 | hold_dac_coupling | 0.05% | 0.026 | 0.023 | 0.035 |
 
 The four crossings of the specification's ranges, run with both sides in one deck, are in the note

@@ -151,7 +151,7 @@ last decision of the second search, 6 of 9 votes high at +7 uV in the reference 
 sample's figure happened to stay within a tenth of its margin (0.0469% to 0.0443%, because the two
 codes straddle the balance), but a flipped code moves a trimmed ratio by about 0.09%, which is more
 than a tenth of the margin of every sample. The trim search therefore keeps its options, and so do
-ratio_mismatch, swap_test and the search of trimmed. chgtol 1e-13 also split the votes of a
+ratio_mismatch, swap_test and grisar_schematic's ratio_schematic. chgtol 1e-13 also split the votes of a
 single decision in the short run, and chgtol 1e-12 reversed the held difference.
 
 ### Whole searches at typ_1p20V_27C (not taken)
@@ -384,7 +384,7 @@ step, so it no longer runs twice; the rerun at half the step stays for a run tha
 adc_cal_trtol1` drops only the xtrtol line, so it now runs at trtol 1 with the deck's reltol 2e-4,
 not with the 1e-4 of the comparison in the section on xtrtol above.
 
-**trimmed at typ_1p20V_27C.** Its trim search does not read the adc_cal deck and gave the same
+**trimmed at typ_1p20V_27C.** Its trim search, which gave its code until 7f46dda, did not read the adc_cal deck and gave the same
 decisions file byte for byte. The loaded step took 74,940 time points in place of 98,261, and trim
 code, the four codes, code_error_lsb (0.25), the model's four codes and model_agreement_lsb (0)
 stayed the same.
@@ -429,3 +429,19 @@ and 0.0230689, 0.0216903 and -0.00649099 after. The reference is grisar_analog's
 clean-clone CI run of f696c0e, the second run `signoff sim signoff/grisar_analog.toml` on the clone
 above.
 
+## trimmed's trim code from the whole circuit's calibration (taken)
+
+trimmed takes its trim code from the whole circuit's own calibration: the adc_cal deck, run to
+38.5 us with its trtol 14 and reltol 2e-4, in place of the trim search at trtol 7 and the header's
+reltol 1e-4. The pair below is trimmed in the clean-clone CI runs of 79cafe8 (trim search) and of
+7f46dda (calibration). Every figure is the same at the three corners, and the calibration ran through
+at slow_1p08V_m40C, where the trim search had stopped at 7.25 us and run again at half the step:
+
+| Figure (limit) | typ, search | typ, calibration | slow, search | slow, calibration | fast, search | fast, calibration |
+|---|---|---|---|---|---|---|
+| trim code | 32 | 32 | 34 | 34 | 31 | 31 |
+| four codes | 12 127 243 128 | the same | 12 127 243 128 | the same | 12 127 243 128 | the same |
+| code_error_lsb (max 1.5) | 0.25 | 0.25 | 0.25 | 0.25 | 0.25 | 0.25 |
+| model's four codes | 12 127 243 128 | the same | 12 127 243 128 | the same | 12 127 243 128 | the same |
+| model_agreement_lsb (max 1) | 0 | 0 | 0 | 0 | 0 | 0 |
+| time_step_reruns | 0 | 0 | 1 | 0 | 0 | 0 |

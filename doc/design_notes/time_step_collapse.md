@@ -43,15 +43,16 @@ more, and prints time_step_reruns beside its figures, as the trim search does.
 
 That stop came back at 42.85 us in the clean-clone CI runs of 58db292 and 6594c45. With trtol 14 and
 reltol 2e-4 in the deck (note on solver options) the run at typ_1p20V_27C goes through at 1 ns, and
-in the clean-clone CI run of 79cafe8 adc_cal ran once at every corner. A run with reltol 2e-4 alone,
+in the clean-clone CI run of 564d970 adc_cal ran once at every corner. A run with reltol 2e-4 alone,
 at trtol 7, stopped the same way at fast_1p32V_85C at 1.15 us, so the options move where the step
 collapses, and the rerun at half the step stays.
 
-Two trim searches run twice in every CI run since 58db292, 79cafe8's included: ratio_mismatch's
-slow_1p08V_m40C sample 1 stops at 34.55 us (node vref) and trimmed's search at slow_1p08V_m40C at
-7.25 us (node clk), both on a falling clock edge. `signoff sim` of b6016c6 stopped sample 1 at
+ratio_mismatch's slow_1p08V_m40C sample 1 runs its search twice in every CI run since 58db292: it
+stops at 34.55 us (node vref), on a falling clock edge. `signoff sim` of b6016c6 stopped it at
 34.5527 us with a step of 1.25e-21 s, and so did the same search with an iteration limit (itl4) of 50
 in place of 10, so the limit on Newton iterations is not what stops it. In the CI run of 79cafe8 that
-sample took 35.7 minutes against 14.8 to 21.4 for the other searches of ratio_mismatch. The time-outs
-of both benches in signoff/grisar.toml cover a search that stops near its end and runs again at half
-the step.
+sample took 35.7 minutes against 14.8 to 21.4 for the other searches of ratio_mismatch. trimmed's own
+trim search stopped the same way at slow_1p08V_m40C (7.25 us, node clk) up to that run; trimmed now
+takes its code from the whole circuit's calibration, which ran through at every corner in the CI run
+of 7f46dda (note on solver options). The time-out of ratio_mismatch in signoff/grisar.toml covers a
+search that stops near its end and runs again at half the step.
